@@ -1,0 +1,26 @@
+# awasub build targets
+
+RTL_DIR   := rtl
+COSIM_DIR := build/cosim
+COSIM_LIB := $(COSIM_DIR)/awasub_cal_cosim.so
+CAL_RTL   := $(RTL_DIR)/awasub_cal_cosim.v $(RTL_DIR)/awasub_cal.sv
+
+.PHONY: cosim lint clean
+
+cosim: $(COSIM_LIB)
+
+# vlnggen builds into the current folder and exits with status 0 even when
+# Verilator fails, so we start from an empty object folder and check for the library.
+$(COSIM_LIB): $(CAL_RTL)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice vlnggen $(addprefix $(CURDIR)/,$(CAL_RTL)) > vlnggen.log 2>&1
+	test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; exit 1; }
+
+lint:
+	verilator --lint-only -Wall $(CAL_RTL)
+
+clean:
+	rm -rf $(COSIM_DIR)
+
+test: ; tclsh tests/run.tcl

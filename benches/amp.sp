@@ -1,0 +1,54 @@
+* awasub amp bench: OOS amplifier gain and input capacitance in hold
+.include cells/awasub_bias.sp
+.include cells/awasub_oos_amp.sp
+.include cells/awasub_trim_dac.sp
+.include cells/awasub_latch.sp
+
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 10u
+Xbias ibias pbias vcm vref2 vdd 0 awasub_bias
+
+* hold state, mid code
+Vhld hld 0 {vdd}
+Vrst rst 0 0
+Vrstb rst_b 0 {vdd}
+Vdacen dac_en 0 {vdd}
+Vcal cal_en 0 0
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+
+* input at vcm through the 50 ohm termination, small differential AC
+Vinp inp vcm dc 0 ac 0.5
+Vinn inm vcm dc 0 ac -0.5
+XRSP inp sp 0 rppd w=4u l=0.5u b=0
+XRSN inm sn 0 rppd w=4u l=0.5u b=0
+
+Xamp sp sn vcm vref2 hld rst rst_b pbias ibias ap an outp outn vdd 0 awasub_oos_amp
+Xdac hi lo lo lo lo dac_en cal_en pbias ap an vdd 0 awasub_trim_dac
+
+* next stages: latch and ADC model
+Vstrobe strobe 0 0
+Xlatch outp outn strobe comp vdd 0 awasub_latch
+XRADCP outp adcp 0 rppd w=1u l=0.72u b=0
+XRADCN outn adcn 0 rppd w=1u l=0.72u b=0
+XCADCP adcp 0 cap_cmim w=8.1u l=8.1u
+XCADCN adcn 0 cap_cmim w=8.1u l=8.1u
+
+.control
+op
+let vsd_pair = v(xamp.cs) - v(ap)
+if v(an) > v(ap)
+  let vsd_pair = v(xamp.cs) - v(an)
+end
+echo "vsd_pair = $&vsd_pair"
+ac lin 1 4.58e6 4.58e6
+let gain = mag(v(ap) - v(an)) / mag(v(xamp.gp) - v(xamp.gn))
+let gain_db = db(gain)
+let cin = imag(i(vinp)) / (2 * pi * 4.58e6 * mag(v(xamp.gp) - v(xamp.gn)))
+let cin_ff = abs(cin) * 1e15 * 2
+let gain_db_real = real(gain_db)
+let cin_ff_real = real(cin_ff)
+echo "gain_db = $&gain_db_real"
+echo "cin_ff = $&cin_ff_real"
+.endc
+.end

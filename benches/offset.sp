@@ -1,0 +1,75 @@
+* awasub offset bench: held output at zero input before and after calibration, referred to the pins
+.param fclk = 20e6
+.include cells/awasub_top.sp
+.model awasub_cal_logic d_cosim simulation="$ROOT/build/cosim/awasub_cal_cosim.so" delay=20p
+.csparam fclk = {fclk}
+
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 10u
+
+* clock: 50 ohm source, 100 ps edges, high (track) first
+Vclk clksrc 0 PULSE(0 {vdd} 0 100p 100p {0.5/fclk - 100p} {1/fclk})
+Rclk clksrc clk 50
+
+* reset held through cycle 3 for the uncalibrated output, released in track of cycle 4
+Vrst rst_n 0 PWL(0 {vdd} 1n {vdd} 1.1n 0 {4.2/fclk} 0 {4.2/fclk + 100p} {vdd})
+
+* DC-coupled differential source at vcm, 50 ohm a side: zero, then +2 mV and -2 mV at the pins after calibration
+.param step = 4m
+Vsrcp srcp xtop.vcm PWL(0 0 {12/fclk} 0 {12/fclk + 1n} {step/2} {14/fclk} {step/2} {14/fclk + 1n} {-step/2})
+Vsrcn srcn xtop.vcm PWL(0 0 {12/fclk} 0 {12/fclk + 1n} {-step/2} {14/fclk} {-step/2} {14/fclk + 1n} {step/2})
+Rsrcp srcp rfp 50
+Rsrcn srcn rfn 50
+Cpadp rfp 0 200f
+Cpadn rfn 0 200f
+
+Xtop rfp rfn clk rst_n ibias outp outn cal_done vdd 0 awasub_top
+
+* ADC model
+XRADCP outp adcp 0 rppd w=1u l=0.72u b=0
+XRADCN outn adcn 0 rppd w=1u l=0.72u b=0
+XCADCP adcp 0 cap_cmim w=8.1u l=8.1u
+XCADCN adcn 0 cap_cmim w=8.1u l=8.1u
+
+.control
+save v(vdd) v(cal_done) v(rfp) v(rfn) v(adcp) v(adcn)
+let period = 1 / const.fclk
+let t_stop = 16 * period
+tran 10p $&t_stop 0 50p
+
+let vsupply = v(vdd)[0]
+let half = vsupply / 2
+let t_check = 10 * period
+meas tran done_at_10 find v(cal_done) at=$&t_check
+if done_at_10 < half
+  echo "Error: cal_done is not high at cycle 10"
+end
+
+* held output 1 ns before the end of hold, and the pins, two cycles each
+let held_diff = v(adcp) - v(adcn)
+let pins_diff = v(rfp) - v(rfn)
+let t_uncal_a = 3 * period - 1e-9
+let t_uncal_b = 4 * period - 1e-9
+let t_cal_a = 11 * period - 1e-9
+let t_cal_b = 12 * period - 1e-9
+let t_plus = 14 * period - 1e-9
+let t_minus = 16 * period - 1e-9
+meas tran uncal_a find held_diff at=$&t_uncal_a
+meas tran uncal_b find held_diff at=$&t_uncal_b
+meas tran cal_a find held_diff at=$&t_cal_a
+meas tran cal_b find held_diff at=$&t_cal_b
+meas tran plus_held find held_diff at=$&t_plus
+meas tran plus_pins find pins_diff at=$&t_plus
+meas tran minus_held find held_diff at=$&t_minus
+meas tran minus_pins find pins_diff at=$&t_minus
+
+* gain from the pins by the two DC steps
+let gain = (plus_held - minus_held) / (plus_pins - minus_pins)
+let offset_uncal_mv = abs((uncal_a + uncal_b) / 2 / gain) * 1e3
+let offset_cal_mv = abs((cal_a + cal_b) / 2 / gain) * 1e3
+let gain_db = db(abs(gain))
+echo "dc_gain_db = $&gain_db"
+echo "offset_uncal_mv = $&offset_uncal_mv"
+echo "offset_cal_mv = $&offset_cal_mv"
+.endc
+.end

@@ -1,0 +1,58 @@
+* awasub s11 bench: differential input reflection in track and in hold, 1.56 to 1.61 GHz
+.include cells/awasub_bias.sp
+.include cells/awasub_clkgen.sp
+.include cells/awasub_trim_dac.sp
+.include cells/awasub_latch.sp
+.include cells/awasub_core.sp
+
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 10u
+Xbias ibias pbias vcm vref2 vdd 0 awasub_bias
+
+* clock level set by alter, track first
+Vclk clksrc 0 1.2
+Rclk clksrc clk 50
+Vcal cal_en 0 0
+Xclkgen clk cal_en trk trk_b rst rst_b hld dac_en strobe vdd 0 awasub_clkgen
+
+* differential port, 50 ohm a side, pad estimate
+Vsrcp srcp 0 dc 0 ac 0.5
+Vsrcn srcn 0 dc 0 ac -0.5
+Rsrcp srcp padp_ac 50
+Rsrcn srcn padn_ac 50
+Ccoup padp_ac rfp 100p
+Ccoun padn_ac rfn 100p
+Cpadp rfp 0 200f
+Cpadn rfn 0 200f
+
+Xcore rfp rfn vcm vref2 trk trk_b hld rst rst_b pbias ibias ap an outp outn vdd 0 awasub_core
+Xdac lo lo lo lo lo dac_en cal_en pbias ap an vdd 0 awasub_trim_dac
+Vlo lo 0 0
+Xlatch outp outn strobe comp vdd 0 awasub_latch
+
+.control
+* each analysis opens a new plot, so the track result is kept in a variable.
+* the source's open-circuit voltage is 1 V differential, so gamma = 2 vin - 1
+op
+let vhigh = v(vdd)
+set vhigh = "$&vhigh"
+alter Vclk dc = $vhigh
+ac lin 11 1.56e9 1.61e9
+let gamma = 2 * (v(padp_ac) - v(padn_ac)) - 1
+let s11 = db(gamma)
+meas ac s11_track max s11
+set s11_track = "$&s11_track"
+alter Vclk dc = 0
+ac lin 11 1.56e9 1.61e9
+let gamma = 2 * (v(padp_ac) - v(padn_ac)) - 1
+let s11 = db(gamma)
+meas ac s11_hold max s11
+let s11_db = $s11_track
+if s11_hold > $s11_track
+  let s11_db = s11_hold
+end
+echo "s11_track_db = $s11_track"
+echo "s11_hold_db = $&s11_hold"
+echo "s11_db = $&s11_db"
+.endc
+.end

@@ -1,0 +1,44 @@
+* awasub track bench: track-mode bandwidth from the pins to the sampling capacitors
+.include cells/awasub_bias.sp
+.include cells/awasub_clkgen.sp
+.include cells/awasub_trim_dac.sp
+.include cells/awasub_latch.sp
+.include cells/awasub_core.sp
+
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 10u
+Xbias ibias pbias vcm vref2 vdd 0 awasub_bias
+
+* clock held high: track
+Vclk clksrc 0 {vdd}
+Rclk clksrc clk 50
+Vcal cal_en 0 0
+Xclkgen clk cal_en trk trk_b rst rst_b hld dac_en strobe vdd 0 awasub_clkgen
+
+* differential source, 50 ohm a side, pad estimate, AC-coupled at vcm
+Vsrcp srcp 0 dc 0 ac 0.5
+Vsrcn srcn 0 dc 0 ac -0.5
+Rsrcp srcp padp_ac 50
+Rsrcn srcn padn_ac 50
+Ccoup padp_ac rfp 100p
+Ccoun padn_ac rfn 100p
+Cpadp rfp 0 200f
+Cpadn rfn 0 200f
+
+Xcore rfp rfn vcm vref2 trk trk_b hld rst rst_b pbias ibias ap an outp outn vdd 0 awasub_core
+Xdac lo lo lo lo lo dac_en cal_en pbias ap an vdd 0 awasub_trim_dac
+Vlo lo 0 0
+Xlatch outp outn strobe comp vdd 0 awasub_latch
+
+.control
+ac dec 40 10e6 40e9
+let pins = v(rfp) - v(rfn)
+let held = v(xcore.sp) - v(xcore.sn)
+let response = db(held / pins)
+let response_lf = response[0]
+let edge = response_lf - 3
+meas ac f3db when response = edge fall = 1
+let bw_ghz = f3db / 1e9
+echo "bw_ghz = $&bw_ghz"
+.endc
+.end

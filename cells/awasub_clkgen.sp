@@ -1,0 +1,64 @@
+* awasub_clkgen: NOR non-overlap pair, delay stages, tapered drivers
+.subckt awasub_clkgen clk cal_en trk trk_b rst rst_b hld dac_en strobe vdd vss
+
+* clock inverter
+XI0N clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u
+XI0P clkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* track NOR, falls with clkb and rises once hld is low
+XNTA trk_int clkb vss vss sg13_lv_nmos w=2u l=0.13u
+XNTB trk_int hld vss vss sg13_lv_nmos w=0.3u l=0.13u
+XPTA trk_int clkb pt vdd sg13_lv_pmos w=1u l=0.13u
+XPTB pt hld vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* track driver
+XTP1N trkn trk_int vss vss sg13_lv_nmos w=0.5u l=0.13u
+XTP1P trkn trk_int vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+XTQN trk trkn vss vss sg13_lv_nmos w=14u l=0.13u ng=4
+XTQP trk trkn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+
+* trk_b, rst and rst_b
+* Each follows the one before, so rst never falls ahead of trk and the dummies switch after their switches.
+XTBN trk_b trk vss vss sg13_lv_nmos w=2u l=0.13u
+XTBP trk_b trk vdd vdd sg13_lv_pmos w=4u l=0.13u
+XRN rst trk_b vss vss sg13_lv_nmos w=1u l=0.13u
+XRP rst trk_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+XRBN rst_b rst vss vss sg13_lv_nmos w=0.3u l=0.13u
+XRBP rst_b rst vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* hold NOR, falls with clk and rises once rst is low
+* XPHB and XH1P are long and narrow. Their slow pull-ups set the hold gap and the latch window, sized for ff_hot.
+XNHA hld_int clk vss vss sg13_lv_nmos w=0.5u l=0.13u
+XNHB hld_int rst vss vss sg13_lv_nmos w=0.3u l=0.13u
+XPHA hld_int clk ph vdd sg13_lv_pmos w=0.5u l=0.13u
+XPHB ph rst vdd vdd sg13_lv_pmos w=0.3u l=0.45u
+
+* hold delay
+XH1N hldn hld_int vss vss sg13_lv_nmos w=0.5u l=0.13u
+XH1P hldn hld_int vdd vdd sg13_lv_pmos w=0.15u l=0.25u
+
+* hold and DAC drivers
+XHN hld hldn vss vss sg13_lv_nmos w=1u l=0.13u
+XHP hld hldn vdd vdd sg13_lv_pmos w=2u l=0.13u
+XDN dac_en hldn vss vss sg13_lv_nmos w=1u l=0.13u
+XDP dac_en hldn vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* strobe, gated by cal_en, ends when rst_b falls in track
+XSNA strobe_n clk sa vss sg13_lv_nmos w=1u l=0.13u
+XSNB sa cal_en sb vss sg13_lv_nmos w=1u l=0.13u
+XSNC sb rst_b vss vss sg13_lv_nmos w=1u l=0.13u
+XSPA strobe_n clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XSPB strobe_n cal_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XSPC strobe_n rst_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XSIN strobe strobe_n vss vss sg13_lv_nmos w=1u l=0.13u
+XSIP strobe strobe_n vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* wire loads to the switches
+XCTRK trk vss cparasitic c=8f
+XCTRKB trk_b vss cparasitic c=5f
+XCRST rst vss cparasitic c=5f
+XCRSTB rst_b vss cparasitic c=3f
+XCHLD hld vss cparasitic c=5f
+XCDAC dac_en vss cparasitic c=5f
+XCSTB strobe vss cparasitic c=3f
+.ends awasub_clkgen

@@ -1,0 +1,47 @@
+* awasub_oos_amp: resistively loaded PMOS pair with output offset storage
+.subckt awasub_oos_amp sp sn vcm vref2 hld rst rst_b pbias nbias ap an outp outn vdd vss
+
+* hold switches, Cs onto the pair gates
+XM3 sp hld gp vss sg13_lv_nmos w=2u l=0.13u ng=1           ; settles 0.5 pF in well under 1 ns
+XM4 sn hld gn vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* input reset to vcm in track, with half-size dummies
+XM5 gp rst vcm vss sg13_lv_nmos w=1u l=0.13u ng=1          ; small, only resets Cin
+XM6 gn rst vcm vss sg13_lv_nmos w=1u l=0.13u ng=1
+XM5D gp rst_b gp vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM6D gn rst_b gn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* tail
+XMT cs pbias vdd vdd sg13_lv_pmos w=80u l=1u ng=8          ; 20 x reference, 200 uA
+
+* input pair, bulk on the common source in its own n-well
+XMA ap gp cs cs sg13_lv_pmos w=20u l=0.2u ng=4            ; gm/Id about 11, Cin with Miller near 90 fF
+XMB an gn cs cs sg13_lv_pmos w=20u l=0.2u ng=4
+
+* loads
+XRLA ap vss vss rppd w=1u l=34.6u b=0                     ; 9 kohm, with the sinks sets gain and low input-referred noise
+XRLB an vss vss rppd w=1u l=34.6u b=0
+
+* sinks beside the loads, so ap and an sit low enough for the pair to stay saturated at ff_hot
+XMSA ap nbias vss vss sg13_lv_nmos w=72u l=2u ng=9         ; 9 x the 10 uA bias diode (90 uA), leaves about 0.3 V on ap
+XMSB an nbias vss vss sg13_lv_nmos w=72u l=2u ng=9
+
+* output nodes, 0.4 pF each to keep the sampled amplifier noise low
+XCAA ap vss cap_cmim w=16.3u l=16.3u
+XCAB an vss cap_cmim w=16.3u l=16.3u
+
+* offset storage, bottom plate on the low-impedance side
+XC3 outp ap cap_cmim w=22.3u l=22.3u                      ; 0.75 pF, about 0.8 coupling into the ADC and latch
+XC4 outn an cap_cmim w=22.3u l=22.3u
+
+* output reset to vref2 and equaliser
+XM9 outp rst vref2 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XM10 outn rst vref2 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XM11 outp rst outn vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* wire loads
+XCWGP gp vss cparasitic c=3f
+XCWGN gn vss cparasitic c=3f
+XCWOP outp vss cparasitic c=8f                            ; outp runs to the ADC and the latch
+XCWON outn vss cparasitic c=8f
+.ends awasub_oos_amp

@@ -1,0 +1,58 @@
+Design notes
+============
+
+Short notes on what failed during design, why, and what was changed. Each
+names the run that showed it.
+
+Input pair out of saturation
+----------------------------
+
+The first amplifier had 5 kohm loads carrying the pair current and the
+DAC current. In hold, ap and an sat at 0.60 V while the common source was
+at 0.73 V, so the pair had 0.13 V across it at tt and 0.09 V at ff_hot.
+The gain was 4 dB at tt and -3 dB at ff_hot (scratch .ac run of the
+amplifier with bias, the three corners). We added an NMOS sink beside each
+load and raised the loads to 9 kohm, so that the loads carry only about
+30 uA and ap and an sit near 0.3 V. The amp bench now shows at least
+0.33 V across the pair and 13.9 dB at ff_hot.
+
+Sinks that did not match their bias
+-----------------------------------
+
+The first sinks were 2 um long while the bias diode that sets their
+current was 1 um long. At the same W/L the longer device carried far more
+than its share, which pulled ap to 0.11 V at tt and 0.07 V at ss_cold and
+put the pair in triode (gain 6.5 dB at tt, 1 dB at ss_cold, scratch run).
+The bias diode and its copy are now 8/2 um, the same length as the 72/2 um
+sinks, so the ratio holds over the corners. The fault sink_length plants
+the opposite slip.
+
+DAC span too wide
+-----------------
+
+With 0.3/1 um unit sources the span at the amplifier input was 28 mV at
+tt and 33 mV at ff_hot (dac bench), twice the 15 mV needed, and the LSB at
+ff_hot was 2.2 mV. Narrow PMOS devices carry more than their W/L says.
+The units are now 0.25/1 um, which gives 19.1 mV at ss_cold and an LSB of
+1.9 mV at ff_hot at the amplifier input.
+
+Noise estimate too high
+-----------------------
+
+The first noise bench printed 311 uV at tt and 360 uV at ff_hot (85 C).
+Two parts of the estimate were wrong, not the circuit. The gate reset
+noise was counted as kT/Cin times (Cin/Cs) squared. The charge frozen on
+the gate node in track is kT C_gate, and it spreads over Cs in hold, so
+the term is kT C_gate / Cs squared, a quarter of the former. Second,
+.noise integrated from 1 kHz, where the floating nodes of the hold phase
+(gp, outp) have leakage noise that rises as 1/f squared. Those nodes are
+reset every period and OOS subtracts samples 25 ns apart, so the bench now
+integrates from fclk/4. With both corrected the estimate is 221 uV at tt,
+201 uV at ss_cold and 239 uV at ff_hot (noise bench).
+
+Poly resistors in .noise
+------------------------
+
+A lone 5 kohm rppd gives 9.106 nV/rtHz at 27 C in ngspice .noise, against
+9.104 nV/rtHz for 4kTR, so the kit's rppd model does make thermal noise
+(scratch deck, tt).

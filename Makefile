@@ -5,7 +5,10 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/awasub_cal_cosim.so
 CAL_RTL   := $(RTL_DIR)/awasub_cal_cosim.v $(RTL_DIR)/awasub_cal.sv
 
-.PHONY: cosim lint clean
+.PHONY: cosim lint clean test whole bench ci
+
+CONFIG ?= signoff/awasub.toml
+CORNER ?= tt
 
 cosim: $(COSIM_LIB)
 
@@ -23,4 +26,15 @@ lint:
 clean:
 	rm -rf $(COSIM_DIR)
 
-test: ; tclsh tests/run.tcl
+test:
+	tclsh tests/run.tcl
+
+# one bench at one corner, e.g. make bench BENCH=amp CORNER=ss_cold
+bench: cosim
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+whole: cosim
+	signoff sim $(CONFIG) whole --corner $(CORNER)
+
+ci:
+	.ci/run

@@ -1,9 +1,10 @@
 awasub clkgen phase bench
 .include cells/awasub_clkgen.sp
+.include cells/awasub_latch.sp
 .param vdd=1.2
 
 * supplies
-* The loads and the cal_en buffer sit on vddl, so Vdd carries the clock generator current alone.
+* The loads, the comparator and the cal_en buffer sit on vddl, so Vdd carries the clock generator current alone.
 Vdd vdd 0 {vdd}
 Vload vddl 0 {vdd}
 Vss vss 0 0
@@ -16,7 +17,8 @@ Vclk clk_src 0 PULSE({vdd} 0 5n 100p 100p 24.9n 50n)
 Rclk clk_src clk 50
 
 * cal_en through the kit buffer
-Vcal cal_src 0 PULSE(0 {vdd} 1n 100p 100p 1 2)
+* It rises in the first hold, so the evaluation at 80 ns is the first one and starts from comp low.
+Vcal cal_src 0 PULSE(0 {vdd} 40n 100p 100p 1 2)
 XBCAL cal_en cal_src vddl vss sg13g2_buf_1
 
 XDUT clk cal_en trk trk_b rst rst_b hld dac_en strobe vdd vss awasub_clkgen
@@ -54,35 +56,107 @@ XMS10 vdac dac_en vdac vddl sg13_lv_pmos w=0.5u l=0.13u
 XMS11 vdac dac_en vdac vddl sg13_lv_pmos w=0.5u l=0.13u
 XMS12 vdac dac_en vdac vddl sg13_lv_pmos w=0.5u l=0.13u
 
-* latch clock
-XLINV latch_clkb strobe vddl vss sg13g2_inv_2
-XLCK vddl strobe vddl vddl sg13_lv_pmos w=4u l=0.13u
+* held amplifier output, 0.3 V common mode and +1 mV
+Vsrcp srcp 0 0.3005
+Vsrcn srcn 0 0.2995
+
+* amplifier source resistance, output capacitor and ADC sampler
+XRsp srcp inp vss rppd w=1u l=19.2u b=0
+XCoutp inp vss cap_cmim w=22.36u l=22.36u
+XRadcp inp adcp vss rppd w=1u l=0.72u b=0
+XCadcp adcp vss cap_cmim w=8.1u l=8.1u
+
+XRsn srcn inn vss rppd w=1u l=19.2u b=0
+XCoutn inn vss cap_cmim w=22.36u l=22.36u
+XRadcn inn adcn vss rppd w=1u l=0.72u b=0
+XCadcn adcn vss cap_cmim w=8.1u l=8.1u
+
+* comparator on strobe and its next stage
+Xlatch inp inn strobe comp vddl vss awasub_latch
+XCcomp comp vss cparasitic c=5f
+XBcomp comp_buf comp vddl vss sg13g2_buf_1
 
 * Without these nodesets the operating point fails at ss_cold and ngspice falls back to a transient one.
 .nodeset v(trk)={vdd} v(trk_b)=0 v(rst)={vdd} v(rst_b)=0 v(hld)=0 v(dac_en)=0 v(strobe)=0
-.save v(trk) v(rst) v(hld) v(dac_en) v(strobe) i(Vdd)
-.tran 2p 106n
+
+* comp and the SR latch start low, so the measured evaluation is a 0 to 1 decision
+.ic v(comp)=0 v(xlatch.q)=0
+
+.control
+save v(vdd) v(trk) v(rst) v(hld) v(dac_en) v(strobe) v(comp) i(Vdd)
+tran 2p 106n
+
+let half = v(vdd)[0]/2
+let high = 0.9*v(vdd)[0]
+let low = 0.1*v(vdd)[0]
 
 * edges of the second cycle, hold from 55 ns and track from 80 ns
-.meas tran t_trk_fall WHEN v(trk)='vdd/2' FALL=1 TD=50n
-.meas tran t_rst_fall WHEN v(rst)='vdd/2' FALL=1 TD=50n
-.meas tran t_hld_rise WHEN v(hld)='vdd/2' RISE=1 TD=50n
-.meas tran t_dac_rise WHEN v(dac_en)='vdd/2' RISE=1 TD=50n
-.meas tran t_strobe_rise WHEN v(strobe)='vdd/2' RISE=1 TD=50n
-.meas tran t_strobe_fall WHEN v(strobe)='vdd/2' FALL=1 TD=50n
-.meas tran t_hld_fall WHEN v(hld)='vdd/2' FALL=1 TD=50n
-.meas tran t_dac_fall WHEN v(dac_en)='vdd/2' FALL=1 TD=50n
-.meas tran t_trk_rise WHEN v(trk)='vdd/2' RISE=1 TD=50n
-.meas tran t_rst_rise WHEN v(rst)='vdd/2' RISE=1 TD=50n
-.meas tran t_trk_edge TRIG v(trk) VAL='0.9*vdd' FALL=1 TD=50n TARG v(trk) VAL='0.1*vdd' FALL=1 TD=50n
-.meas tran i_period AVG i(Vdd) FROM=55n TO=105n
+* A failed meas keeps the old value, so each one is seeded with -1 and checked below.
+let t_trk_fall = -1
+let t_rst_fall = -1
+let t_hld_rise = -1
+let t_dac_rise = -1
+let t_strobe_rise = -1
+let t_strobe_fall = -1
+let t_hld_fall = -1
+let t_dac_fall = -1
+let t_trk_rise = -1
+let t_rst_rise = -1
+let t_comp_rise = -1
+let t_trk_edge = -1
+let i_period = 1
+meas tran t_trk_fall when v(trk)=$&half fall=1 td=50n
+meas tran t_rst_fall when v(rst)=$&half fall=1 td=50n
+meas tran t_hld_rise when v(hld)=$&half rise=1 td=50n
+meas tran t_dac_rise when v(dac_en)=$&half rise=1 td=50n
+meas tran t_strobe_rise when v(strobe)=$&half rise=1 td=50n
+meas tran t_strobe_fall when v(strobe)=$&half fall=1 td=50n
+meas tran t_hld_fall when v(hld)=$&half fall=1 td=50n
+meas tran t_dac_fall when v(dac_en)=$&half fall=1 td=50n
+meas tran t_trk_rise when v(trk)=$&half rise=1 td=50n
+meas tran t_rst_rise when v(rst)=$&half rise=1 td=50n
+meas tran t_comp_rise when v(comp)=$&half rise=1 td=50n
+meas tran t_trk_edge trig v(trk) val=$&high fall=1 td=50n targ v(trk) val=$&low fall=1 td=50n
+meas tran i_period avg i(Vdd) from=55n to=105n
+
+let failed = 0
+foreach name t_trk_fall t_rst_fall t_hld_rise t_dac_rise t_strobe_rise t_strobe_fall t_hld_fall t_dac_fall t_trk_rise t_rst_rise t_comp_rise t_trk_edge
+  if $name lt 0
+    echo "measure $name failed"
+    let failed = failed + 1
+  end
+end
+if i_period ge 0
+  echo "measure i_period failed"
+  let failed = failed + 1
+end
+
+* comp must rise in the evaluation that starts at 80 ns, not before it
+if t_comp_rise lt t_strobe_rise or t_comp_rise gt t_strobe_fall
+  echo "comp did not decide inside the strobe"
+  let failed = failed + 1
+end
 
 * figures
-.meas tran gap_hold_ps param='(min(t_hld_rise, t_dac_rise) - max(t_trk_fall, t_rst_fall))*1e12'
-.meas tran gap_rst_ps param='(t_rst_fall - t_trk_fall)*1e12'
-.meas tran latch_window_ps param='(min(t_hld_fall, t_dac_fall) - t_strobe_rise)*1e12'
-.meas tran gap_track_ps param='(min(t_trk_rise, t_rst_rise) - max(t_hld_fall, t_dac_fall))*1e12'
-.meas tran trk_fall_ps param='t_trk_edge*1e12'
-.meas tran strobe_width_ns param='(t_strobe_fall - t_strobe_rise)*1e9'
-.meas tran clkgen_current_ua param='-i_period*1e6'
+if failed eq 0
+  let gap_hold_ps = (min(t_hld_rise, t_dac_rise) - max(t_trk_fall, t_rst_fall))*1e12
+  let gap_rst_ps = (t_rst_fall - t_trk_fall)*1e12
+  let latch_window_ps = (min(t_hld_fall, t_dac_fall) - t_strobe_rise)*1e12
+  let gap_track_ps = (min(t_trk_rise, t_rst_rise) - max(t_hld_fall, t_dac_fall))*1e12
+  let decision_ps = (t_comp_rise - t_strobe_rise)*1e12
+  let decision_margin_ps = (min(t_hld_fall, t_dac_fall) - t_comp_rise)*1e12
+  let trk_fall_ps = t_trk_edge*1e12
+  let strobe_width_ns = (t_strobe_fall - t_strobe_rise)*1e9
+  let clkgen_current_ua = -i_period*1e6
+  echo "gap_hold_ps = $&gap_hold_ps"
+  echo "gap_rst_ps = $&gap_rst_ps"
+  echo "latch_window_ps = $&latch_window_ps"
+  echo "gap_track_ps = $&gap_track_ps"
+  echo "decision_ps = $&decision_ps"
+  echo "decision_margin_ps = $&decision_margin_ps"
+  echo "trk_fall_ps = $&trk_fall_ps"
+  echo "strobe_width_ns = $&strobe_width_ns"
+  echo "clkgen_current_ua = $&clkgen_current_ua"
+end
+.endc
 .end

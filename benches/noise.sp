@@ -12,7 +12,7 @@ Ibias vdd ibias 10u
 Xbias ibias pbias vcm vref2 vdd 0 awasub_bias
 
 * clock: held high (track) and low (hold) for .noise, then a short run for the chain gains
-Vclk clksrc 0 PULSE(0 {vdd} 0 100p 100p {0.5/fclk - 100p} {1/fclk})
+Vclk clksrc 0 PULSE({vdd} 0 {0.5/fclk} 100p 100p {0.5/fclk - 100p} {1/fclk})
 Rclk clksrc clk 50
 Vcal cal_en 0 0
 Xclkgen clk cal_en trk trk_b rst rst_b hld dac_en strobe vdd 0 awasub_clkgen

@@ -7,8 +7,8 @@
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
 
-* clock: 50 ohm source, 100 ps edges, high (track) first
-Vclk clksrc 0 PULSE(0 {vdd} 0 100p 100p {0.5/fclk - 100p} {1/fclk})
+* clock: 50 ohm source, 100 ps edges, high (track) first, so that the operating point is found in track
+Vclk clksrc 0 PULSE({vdd} 0 {0.5/fclk} 100p 100p {0.5/fclk - 100p} {1/fclk})
 Rclk clksrc clk 50
 
 * reset held through cycle 3 for the uncalibrated output, released in track of cycle 4
@@ -30,6 +30,10 @@ XRADCP outp adcp 0 rppd w=1u l=0.72u b=0
 XRADCN outn adcn 0 rppd w=1u l=0.72u b=0
 XCADCP adcp 0 cap_cmim w=8.1u l=8.1u
 XCADCN adcn 0 cap_cmim w=8.1u l=8.1u
+
+* In hold, sp, the gates and outp float. At ss_cold their leakage is too small for the
+* operating point to converge, so every node gets a 1 Tohm shunt (a 0.5 s time constant on 0.5 pF).
+.option rshunt = 1e12
 
 .control
 save v(vdd) v(cal_done) v(rfp) v(rfn) v(adcp) v(adcn)

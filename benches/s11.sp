@@ -30,6 +30,10 @@ Xdac lo lo lo lo lo dac_en cal_en pbias ap an vdd 0 awasub_trim_dac
 Vlo lo 0 0
 Xlatch outp outn strobe comp vdd 0 awasub_latch
 
+* In hold, sp, the gates and outp float. At ss_cold their leakage is too small for the
+* operating point to converge, so every node gets a 1 Tohm shunt (1 pA/V, nothing at 1.6 GHz).
+.option rshunt = 1e12
+
 .control
 * each analysis opens a new plot, so the track result is kept in a variable.
 * the source's open-circuit voltage is 1 V differential, so gamma = 2 vin - 1

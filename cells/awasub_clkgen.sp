@@ -27,15 +27,21 @@ XRBN rst_b rst vss vss sg13_lv_nmos w=0.3u l=0.13u
 XRBP rst_b rst vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * hold NOR, falls with clk and rises once rst is low
-* XPHB and XH1P are long and narrow. Their slow pull-ups set the hold gap and the latch window, sized for ff_hot.
+* XPHB is long and narrow. Its slow pull-up sets the hold gap, sized for ff_hot.
 XNHA hld_int clk vss vss sg13_lv_nmos w=0.5u l=0.13u
 XNHB hld_int rst vss vss sg13_lv_nmos w=0.3u l=0.13u
 XPHA hld_int clk ph vdd sg13_lv_pmos w=0.5u l=0.13u
 XPHB ph rst vdd vdd sg13_lv_pmos w=0.3u l=0.45u
 
 * hold delay
-XH1N hldn hld_int vss vss sg13_lv_nmos w=0.5u l=0.13u
-XH1P hldn hld_int vdd vdd sg13_lv_pmos w=0.15u l=0.25u
+* XH1P charges hld_ramp slowly and sets the latch window, about 1.7 times the comparator decision time at ss_cold
+* and more at the other corners. The ramp drives only the small XH2, so the drivers see sharp edges and draw little crossing current.
+XH1N hld_ramp hld_int vss vss sg13_lv_nmos w=0.5u l=0.13u
+XH1P hld_ramp hld_int vdd vdd sg13_lv_pmos w=0.15u l=2u
+XH2N hld_sharp hld_ramp vss vss sg13_lv_nmos w=0.3u l=0.13u
+XH2P hld_sharp hld_ramp vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XH3N hldn hld_sharp vss vss sg13_lv_nmos w=0.5u l=0.13u
+XH3P hldn hld_sharp vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * hold and DAC drivers
 XHN hld hldn vss vss sg13_lv_nmos w=1u l=0.13u

@@ -69,6 +69,8 @@ let cal_code = 16*(v(code4)[last] gt half) + 8*(v(code3)[last] gt half) + 4*(v(c
 let cal_code_expected = const.code_expected
 echo "cal_code = $&cal_code"
 echo "cal_code_expected = $&cal_code_expected"
+let cal_code_error = abs(cal_code - cal_code_expected)
+echo "cal_code_error = $&cal_code_error"
 .endc
 
 .end

@@ -56,3 +56,26 @@ Poly resistors in .noise
 A lone 5 kohm rppd gives 9.106 nV/rtHz at 27 C in ngspice .noise, against
 9.104 nV/rtHz for 4kTR, so the kit's rppd model does make thermal noise
 (scratch deck, tt).
+
+Operating point at -40 C with the clock generator held static
+-------------------------------------------------------------
+
+After the latch window was lengthened (a slow inverter and two sharpening
+inverters before hld), the track and s11 benches no longer find an
+operating point at ss_cold. Gmin and source stepping fail, and the
+transient fallback stops with "timestep too small". The same deck
+converges at -39.9 C and fails at -40, -40.5 and -41 C. Removing the
+strobe gate, the rst_b inverter or the clock generator's wire loads also
+lets it converge, and nodesets on every clock generator node do not. The
+whole and offset benches, which start their clock high from a pulse
+source, still converge at ss_cold. The cause is not found yet. The two rows
+stand in the pending list with their figures from the earlier clock
+generator (runs of 2026-12-20 at ss_cold).
+
+Operating point in hold
+-----------------------
+
+With the clock low at time zero the whole and offset benches did not find
+an operating point at ss_cold, because sp, the amplifier gates and outp
+float in hold. The clock sources now start high, so the operating point
+is found in track, with the same edge times as before.

@@ -7,7 +7,9 @@ specification and model files and simulated nothing. A second reading of
 the plan added cases R1 and R2. Each finding below names the case that
 fails, its severity, what the design does about it and the run that covers
 it. Severity A breaks a binding row, B a block limit, C eats margin or
-prints a wrong figure.
+prints a wrong figure. Figures are from the schematic sign-off run of
+2026-12-20 (.ci/run on a fresh clone) at tt, ss_cold and ff_hot, unless a
+scratch run is named.
 
 .. list-table::
    :header-rows: 1

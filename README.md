@@ -19,9 +19,33 @@ In track (clk high) the switches M1/M2 connect the sampling capacitors to the pi
 
 ## Results
 
-Schematic at the typical corner (tt, 1.2 V, 27 C; the noise row at 85 C), from `signoff sim signoff/awasub.toml BENCH --corner tt` on 2026-12-20 unless a run says otherwise. Every figure is from transistor-level schematics with estimated wire loads. Nothing is extracted yet.
+Every figure below is from the schematic (transistors with estimated wire loads, nothing extracted yet), taken from the sign-off run that `.ci/run` made on a fresh clone on 2026-12-20. The tt column is the typical corner (1.2 V, 27 C; the noise row at 85 C). The first twelve rows are the specification's, the rest are the design's own.
 
-RESULTS_TABLE
+| Row | Limit | tt | Bench | Status |
+|---|---|---|---|---|
+| Conversion gain at 4.58 MHz IF (conversion_gain, if_gain_typical) | at least 0 dB | 11.75 dB | whole | met at all three corners (10.61 dB at ff_hot) |
+| Held IF SNDR of the sine fit (if_sndr) | at least 30 dB | 71.7 dB | whole | met at all three corners |
+| Track bandwidth from the pins (track_bandwidth) | at least 2.0 GHz | 8.53 GHz | track | pending: no operating point at ss_cold |
+| Input reflection, 1.56 to 1.61 GHz (input_reflection) | at most -8 dB | -15.6 dB | s11 | pending: no operating point at ss_cold |
+| Offset after calibration, 10 samples (offset_calibrated) | at most 3 mV | 0.98 mV worst | offset | met at all three corners (2.55 mV worst, ff_hot) |
+| Offset before calibration, 10 samples (offset_uncalibrated) | printed | 2.82 mV worst | offset | printed |
+| Hold noise at 85 C, an estimate from .noise plus kT/C (hold_noise) | at most 300 uV | 221 uV | noise | met at all three corners (239 uV at ff_hot) |
+| Calibration length (calibration_cycles) | at most 64 cycles | 6 cycles | whole | met |
+| Supply power, bias input included (supply_power) | at most 0.9 mW | 0.376 mW | whole | met |
+| Amplifier gain in hold (amplifier_gain) | at least 12 dB | 15.0 dB | amp | met (13.9 dB at ff_hot) |
+| DAC span at the amplifier input (dac_span) | at least 15 mV | 23.8 mV | dac | met (19.1 mV at ss_cold) |
+| Conversion gain at 40 MHz clock (conversion_gain_40mhz, stretch) | at least 0 dB | 12.09 dB | whole40 | met at all three corners |
+| Model agreement, model HD3, logic bench, reset test, flow slack and routing | | | | pending: not built yet |
+| Amplifier input capacitance with Miller | at most 100 fF | 95.5 fF | amp | met (97.3 fF at ss_cold) |
+| Input pair source-drain voltage in hold | at least 0.15 V | 0.436 V | amp | met (0.329 V at ff_hot) |
+| Trim move at the end of the search | 0.3 to 0.7 LSB | 0.54 LSB | dac | met |
+| Clock phase gaps: hold, reset order, latch window, track | 200, 0, 300, 200 ps | 519, 107, 858, 637 ps | clkgen | met |
+| Comparator decision margin before hld falls | at least 0 ps | 424 ps | clkgen | met |
+| Comparator errors, 1 mV either sign | 0 | 0 | latch | met |
+| Comparator offset, 10 samples | at most 4.5 mV | | latch | pending: the offset measurement does not work yet |
+| Search logic in d_cosim ends on the expected code | 0 codes | 0 | cal | met |
+
+Wall time of each bench at tt in that run, with eight runs in parallel: whole 18.3 min, whole40 9.4 min, offset 3.1 min a sample, clkgen 2.2 min, noise 38 s, s11, latch and cal 9 s each, amp, dac and track under 3 s. A standalone whole run at tt took 13.8 min of CPU. The whole `.ci/run` took 27 min on eight cores (159 CPU minutes), against the plan's 40 minutes.
 
 The rows that are not met yet, and every part not built yet, are in `signoff/pending`, which CI prints.
 

@@ -31,8 +31,9 @@ XRADCN outn adcn 0 rppd w=1u l=0.72u b=0
 XCADCP adcp 0 cap_cmim w=8.1u l=8.1u
 XCADCN adcn 0 cap_cmim w=8.1u l=8.1u
 
-* In hold, sp, the gates and outp float. At ss_cold their leakage is too small for the
-* operating point to converge, so every node gets a 1 Tohm shunt (a 0.5 s time constant on 0.5 pF).
+* A 1 Tohm shunt on every node (a 0.5 s time constant on 0.5 pF). It was added while the
+* operating point failed at ss_cold, but starting the clock high is what fixed that, so it may
+* no longer be needed.
 .option rshunt = 1e12
 
 .control

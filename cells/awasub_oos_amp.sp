@@ -8,7 +8,7 @@ XM4 sn hld gn vss sg13_lv_nmos w=2u l=0.13u ng=1
 * input reset to vcm in track, with half-size dummies
 XM5 gp rst vcm vss sg13_lv_nmos w=1u l=0.13u ng=1          ; small, only resets Cin
 XM6 gn rst vcm vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM5D gp rst_b gp vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM5D gp rst_b gp vss sg13_lv_nmos w=0.5u l=0.13u ng=1     ; half of M5, takes back its channel charge
 XM6D gn rst_b gn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * tail
@@ -27,7 +27,7 @@ XMSA ap nbias vss vss sg13_lv_nmos w=72u l=2u ng=9         ; 9 x the 10 uA bias 
 XMSB an nbias vss vss sg13_lv_nmos w=72u l=2u ng=9
 
 * output nodes, 0.4 pF each to keep the sampled amplifier noise low
-XCAA ap vss cap_cmim w=16.3u l=16.3u
+XCAA ap vss cap_cmim w=16.3u l=16.3u                       ; 0.4 pF, still settles in track within 25 ns
 XCAB an vss cap_cmim w=16.3u l=16.3u
 
 * offset storage, bottom plate on the low-impedance side
@@ -35,9 +35,9 @@ XC3 outp ap cap_cmim w=22.3u l=22.3u                      ; 0.75 pF, about 0.8 c
 XC4 outn an cap_cmim w=22.3u l=22.3u
 
 * output reset to vref2 and equaliser
-XM9 outp rst vref2 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XM9 outp rst vref2 vss sg13_lv_nmos w=1u l=0.13u ng=1      ; about 2 kohm, settles 0.9 pF in track, small kT/C charge
 XM10 outn rst vref2 vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM11 outp rst outn vss sg13_lv_nmos w=1u l=0.13u ng=1
+XM11 outp rst outn vss sg13_lv_nmos w=1u l=0.13u ng=1      ; equaliser, same size as M9 so the two sides see one charge
 
 * wire loads
 XCWGP gp vss cparasitic c=3f

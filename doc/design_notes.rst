@@ -79,3 +79,17 @@ With the clock low at time zero the whole and offset benches did not find
 an operating point at ss_cold, because sp, the amplifier gates and outp
 float in hold. The clock sources now start high, so the operating point
 is found in track, with the same edge times as before.
+
+Comparator too slow for the latch window
+----------------------------------------
+
+The first comparator took 441 ps at tt and 697 ps at ss_cold to decide a
+1 mV input (latch bench), but the clock generator kept hld and dac_en high
+for only 440 and 584 ps after the strobe. A decision after dac_en falls
+reads an output from which the trim is already decaying. A single
+StrongARM was slower still (596 ps at tt). We lengthened the latch window
+to 858, 1162 and 685 ps at tt, ss_cold and ff_hot with a slow inverter and
+two sharpening inverters before hld. The clkgen bench now drives the real
+comparator and prints decision_margin_ps, at least 369 ps (ff_hot). The
+comparator's offset, about 4 to 6 mV sigma in a scratch mismatch check, is
+still open.

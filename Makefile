@@ -24,7 +24,7 @@ lint:
 	verilator --lint-only -Wall $(CAL_RTL)
 
 clean:
-	rm -rf $(COSIM_DIR)
+	rm -rf $(COSIM_DIR) build/gds
 
 test:
 	tclsh tests/run.tcl
@@ -38,3 +38,16 @@ whole: cosim
 
 ci:
 	.ci/run
+
+# drawn core: one Magic script a leaf, run in build/gds so that Magic's scratch files stay there
+MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := awasub_sampler awasub_oos_amp
+
+.PHONY: layout
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds
+	rm -f $@
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
+	test -f $@ || { tail -n 20 build/gds/$*.log; exit 1; }

@@ -22,10 +22,4 @@ XCS2A sn vss cap_cmim w=7.85u l=7.85u
 XCS2B sn vss cap_cmim w=7.85u l=7.85u
 XCS2C sn vss cap_cmim w=7.85u l=7.85u
 XCS2D sn vss cap_cmim w=7.85u l=7.85u
-
-* wire loads
-XCWP rfp vss cparasitic c=10f                             ; pad to switch
-XCWN rfn vss cparasitic c=10f
-XCWSP sp vss cparasitic c=5f
-XCWSN sn vss cparasitic c=5f
 .ends awasub_sampler

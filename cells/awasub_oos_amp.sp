@@ -23,25 +23,39 @@ XRLA ap vss vss rppd w=1u l=34.6u b=0                     ; 9 kohm, with the sin
 XRLB an vss vss rppd w=1u l=34.6u b=0
 
 * sinks beside the loads, so ap and an sit low enough for the pair to stay saturated at ff_hot
-XMSA ap nbias vss vss sg13_lv_nmos w=72u l=2u ng=9         ; 9 x the 10 uA bias diode (90 uA), leaves about 0.3 V on ap
-XMSB an nbias vss vss sg13_lv_nmos w=72u l=2u ng=9
+XMSA ap nbias vss vss sg13_lv_nmos w=72u l=2u ng=8         ; 9 x the 10 uA bias diode (90 uA), leaves about 0.3 V on ap
+XMSB an nbias vss vss sg13_lv_nmos w=72u l=2u ng=8
 
-* output nodes, 0.4 pF each to keep the sampled amplifier noise low
-XCAA ap vss cap_cmim w=16.3u l=16.3u                       ; 0.4 pF, still settles in track within 25 ns
-XCAB an vss cap_cmim w=16.3u l=16.3u
+* output nodes, 0.4 pF each to keep the sampled amplifier noise low, as four 0.1 pF units
+XCAA0 ap vss cap_cmim w=8.1u l=8.1u                        ; 8.1 um gives 0.1 pF, four make the 0.4 pF that settles in track
+XCAA1 ap vss cap_cmim w=8.1u l=8.1u
+XCAA2 ap vss cap_cmim w=8.1u l=8.1u
+XCAA3 ap vss cap_cmim w=8.1u l=8.1u
+XCAB0 an vss cap_cmim w=8.1u l=8.1u
+XCAB1 an vss cap_cmim w=8.1u l=8.1u
+XCAB2 an vss cap_cmim w=8.1u l=8.1u
+XCAB3 an vss cap_cmim w=8.1u l=8.1u
 
-* offset storage, bottom plate on the low-impedance side
-XC3 outp ap cap_cmim w=22.3u l=22.3u                      ; 0.75 pF, about 0.8 coupling into the ADC and latch
-XC4 outn an cap_cmim w=22.3u l=22.3u
+* offset storage, bottom plate on the low-impedance side, eight 94 fF units a side
+XC30 outp ap cap_cmim w=7.85u l=7.85u                      ; 0.75 pF in all, about 0.8 coupling into the ADC and latch
+XC31 outp ap cap_cmim w=7.85u l=7.85u
+XC32 outp ap cap_cmim w=7.85u l=7.85u
+XC33 outp ap cap_cmim w=7.85u l=7.85u
+XC34 outp ap cap_cmim w=7.85u l=7.85u
+XC35 outp ap cap_cmim w=7.85u l=7.85u
+XC36 outp ap cap_cmim w=7.85u l=7.85u
+XC37 outp ap cap_cmim w=7.85u l=7.85u
+XC40 outn an cap_cmim w=7.85u l=7.85u
+XC41 outn an cap_cmim w=7.85u l=7.85u
+XC42 outn an cap_cmim w=7.85u l=7.85u
+XC43 outn an cap_cmim w=7.85u l=7.85u
+XC44 outn an cap_cmim w=7.85u l=7.85u
+XC45 outn an cap_cmim w=7.85u l=7.85u
+XC46 outn an cap_cmim w=7.85u l=7.85u
+XC47 outn an cap_cmim w=7.85u l=7.85u
 
 * output reset to vref2 and equaliser
 XM9 outp rst vref2 vss sg13_lv_nmos w=1u l=0.13u ng=1      ; about 2 kohm, settles 0.9 pF in track, small kT/C charge
 XM10 outn rst vref2 vss sg13_lv_nmos w=1u l=0.13u ng=1
 XM11 outp rst outn vss sg13_lv_nmos w=1u l=0.13u ng=1      ; equaliser, same size as M9 so the two sides see one charge
-
-* wire loads
-XCWGP gp vss cparasitic c=3f
-XCWGN gn vss cparasitic c=3f
-XCWOP outp vss cparasitic c=8f                            ; outp runs to the ADC and the latch
-XCWON outn vss cparasitic c=8f
 .ends awasub_oos_amp

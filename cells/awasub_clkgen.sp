@@ -26,12 +26,27 @@ XRP rst trk_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 XRBN rst_b rst vss vss sg13_lv_nmos w=0.3u l=0.13u
 XRBP rst_b rst vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
-* hold NOR, falls with clk and rises once rst is low
+* copy of the rst path
+* Five small inverters from clkb fall with rst but do not depend on hld. Taking rst itself into the hold
+* NOR closed a loop through both NORs that, though logically cut by clk in either state, stopped Newton
+* and gmin stepping for any static clock.
+XL1N late1 clkb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XL1P late1 clkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XL2N late2 late1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XL2P late2 late1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XL3N late3 late2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XL3P late3 late2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XL4N late4 late3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XL4P late4 late3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XL5N rst_late late4 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XL5P rst_late late4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* hold NOR, falls with clk and rises once the rst copy is low
 * XPHB is long and narrow. Its slow pull-up sets the hold gap, sized for ff_hot.
 XNHA hld_int clk vss vss sg13_lv_nmos w=0.5u l=0.13u
-XNHB hld_int rst vss vss sg13_lv_nmos w=0.3u l=0.13u
+XNHB hld_int rst_late vss vss sg13_lv_nmos w=0.3u l=0.13u
 XPHA hld_int clk ph vdd sg13_lv_pmos w=0.5u l=0.13u
-XPHB ph rst vdd vdd sg13_lv_pmos w=0.3u l=0.45u
+XPHB ph rst_late vdd vdd sg13_lv_pmos w=0.3u l=0.45u
 
 * hold delay
 * XH1P charges hld_ramp slowly and sets the latch window, about 1.7 times the comparator decision time at ss_cold

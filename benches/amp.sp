@@ -1,5 +1,6 @@
 * awasub amp bench: OOS amplifier gain and input capacitance in hold
 .include cells/awasub_bias.sp
+.include cells/awasub_clkgen.sp
 .include cells/awasub_oos_amp.sp
 .include cells/awasub_trim_dac.sp
 .include cells/awasub_latch.sp
@@ -8,12 +9,13 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
 Xbias ibias pbias vcm vref2 vdd 0 awasub_bias
 
-* hold state, mid code
-Vhld hld 0 {vdd}
-Vrst rst 0 0
-Vrstb rst_b 0 {vdd}
-Vdacen dac_en 0 {vdd}
+* hold: clock held low through its 50 ohm source, after calibration
+Vclk clksrc 0 0
+Rclk clksrc clk 50
 Vcal cal_en 0 0
+Xclkgen clk cal_en trk trk_b rst rst_b hld dac_en strobe vdd 0 awasub_clkgen
+
+* mid code
 Vhi hi 0 {vdd}
 Vlo lo 0 0
 
@@ -27,7 +29,6 @@ Xamp sp sn vcm vref2 hld rst rst_b pbias ibias ap an outp outn vdd 0 awasub_oos_
 Xdac hi lo lo lo lo dac_en cal_en pbias ap an vdd 0 awasub_trim_dac
 
 * next stages: latch and ADC model
-Vstrobe strobe 0 0
 Xlatch outp outn strobe comp vdd 0 awasub_latch
 XRADCP outp adcp 0 rppd w=1u l=0.72u b=0
 XRADCN outn adcn 0 rppd w=1u l=0.72u b=0

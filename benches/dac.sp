@@ -1,5 +1,6 @@
 * awasub dac bench: trim span at the amplifier input, end codes against mid code
 .include cells/awasub_bias.sp
+.include cells/awasub_clkgen.sp
 .include cells/awasub_oos_amp.sp
 .include cells/awasub_trim_dac.sp
 .include cells/awasub_latch.sp
@@ -8,12 +9,11 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
 Xbias ibias pbias vcm vref2 vdd 0 awasub_bias
 
-* hold state
-Vhld hld 0 {vdd}
-Vrst rst 0 0
-Vrstb rst_b 0 {vdd}
-Vdacen dac_en 0 {vdd}
+* hold: clock held low through its 50 ohm source
+Vclk clksrc 0 0
+Rclk clksrc clk 50
 Vcal cal_en 0 0
+Xclkgen clk cal_en trk trk_b rst rst_b hld dac_en strobe vdd 0 awasub_clkgen
 
 * code, set by alter
 Vd4 d4 0 {vdd}
@@ -30,7 +30,6 @@ XRSN inm sn 0 rppd w=4u l=0.5u b=0
 
 Xamp sp sn vcm vref2 hld rst rst_b pbias ibias ap an outp outn vdd 0 awasub_oos_amp
 Xdac d4 d3 d2 d1 d0 dac_en cal_en pbias ap an vdd 0 awasub_trim_dac
-Vstrobe strobe 0 0
 Xlatch outp outn strobe comp vdd 0 awasub_latch
 
 .control

@@ -31,10 +31,6 @@ XRADCN outn adcn 0 rppd w=1u l=0.72u b=0
 XCADCP adcp 0 cap_cmim w=8.1u l=8.1u
 XCADCN adcn 0 cap_cmim w=8.1u l=8.1u
 
-* A 1 Tohm shunt on every node (a 0.5 s time constant on 0.5 pF). It was added while the
-* operating point failed at ss_cold, but starting the clock high is what fixed that, so it may
-* no longer be needed.
-.option rshunt = 1e12
 
 .control
 save v(vdd) v(cal_done) v(rfp) v(rfn) v(adcp) v(adcn)

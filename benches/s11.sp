@@ -30,9 +30,10 @@ Xdac lo lo lo lo lo dac_en cal_en pbias ap an vdd 0 awasub_trim_dac
 Vlo lo 0 0
 Xlatch outp outn strobe comp vdd 0 awasub_latch
 
-* In hold, sp, the gates and outp float. At ss_cold their leakage is too small for the
-* operating point to converge, so every node gets a 1 Tohm shunt (1 pA/V, nothing at 1.6 GHz).
-.option rshunt = 1e12
+* In hold, sp/sn with the pair gates gp/gn (through M3/M4) and outp/outn keep only the charge of the last
+* track, with no DC path, so their operating point is set by leakage alone and Newton fails at ss_cold.
+* A 10 Gohm shunt on every node stands for that charge. It is 0.1 nS against about 1 mS for 100 fF at 1.6 GHz.
+.option rshunt = 1e10
 
 .control
 * each analysis opens a new plot, so the track result is kept in a variable.

@@ -40,4 +40,6 @@ XCW0 code0 vss cparasitic c=5f
 XCWEN cal_en vss cparasitic c=8f                           ; runs to the DAC and the clock generator
 XCWCP comp vss cparasitic c=5f
 XCWCK clk vss cparasitic c=10f
+XCWOP outp vss cparasitic c=8f                            ; core to the ADC and the latch
+XCWON outn vss cparasitic c=8f
 .ends awasub_top

@@ -1,4 +1,5 @@
 * awasub amp bench: OOS amplifier gain and input capacitance in hold
+.include benches/fixtures.inc
 .include cells/awasub_bias.sp
 .include cells/awasub_clkgen.sp
 .include cells/awasub_oos_amp.sp
@@ -10,8 +11,7 @@ Ibias vdd ibias 10u
 Xbias ibias pbias vcm vref2 vdd 0 awasub_bias
 
 * hold: clock held low through its 50 ohm source, after calibration
-Vclk clksrc 0 0
-Rclk clksrc clk 50
+Xclock clk 0 awasub_clock_source
 Vcal cal_en 0 0
 Xclkgen clk cal_en trk trk_b rst rst_b hld dac_en strobe vdd 0 awasub_clkgen
 
@@ -30,12 +30,10 @@ Xdac hi lo lo lo lo dac_en cal_en pbias ap an vdd 0 awasub_trim_dac
 
 * next stages: latch and ADC model
 Xlatch outp outn strobe comp vdd 0 awasub_latch
-XRADCP outp adcp 0 rppd w=1u l=0.72u b=0
-XRADCN outn adcn 0 rppd w=1u l=0.72u b=0
-XCADCP adcp 0 cap_cmim w=8.1u l=8.1u
-XCADCN adcn 0 cap_cmim w=8.1u l=8.1u
+Xadc outp outn adcp adcn 0 awasub_adc_model
 
 .control
+alter v.xclock.vclk dc = 0
 op
 let vsd_pair = v(xamp.cs) - v(ap)
 if v(an) > v(ap)

@@ -1,4 +1,5 @@
 awasub calibration logic co-simulated with ngspice d_cosim
+.include benches/fixtures.inc
 
 Vdd vdd 0 {vdd}
 
@@ -7,8 +8,7 @@ Vdd vdd 0 {vdd}
 .csparam code_expected = {16*(1-comp4) + 8*(1-comp3) + 4*(1-comp2) + 2*(1-comp1) + (1-comp0)}
 
 * stimulus
-Vclk clk_source 0 PULSE(0 {vdd} 0 100p 100p 24.9n 50n)
-Rclk clk_source clk 50
+Xclock clk 0 awasub_clock_source
 * The model sees reset only on a falling rst_n, so we start rst_n high and
 * drop it at 1 ns to load the reset state before the first clock edge.
 Vrst rst_n 0 PWL(0 {vdd} 1n {vdd} 1.1n 0 100n 0 100.1n {vdd})

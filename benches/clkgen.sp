@@ -1,4 +1,5 @@
 awasub clkgen phase bench
+.include benches/fixtures.inc
 .include cells/awasub_clkgen.sp
 .include cells/awasub_latch.sp
 .param vdd=1.2
@@ -13,8 +14,7 @@ Vref2 vref2 0 0.3
 Vdac vdac 0 0.6
 
 * clock, 20 MHz from 50 ohm, high is track
-Vclk clk_src 0 PULSE({vdd} 0 5n 100p 100p 24.9n 50n)
-Rclk clk_src clk 50
+Xclock clk vss awasub_clock_source delay=5n
 
 * cal_en through the kit buffer
 * It rises in the first hold, so the evaluation at 80 ns is the first one and starts from comp low.

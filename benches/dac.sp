@@ -1,4 +1,5 @@
 * awasub dac bench: trim span at the amplifier input, end codes against mid code
+.include benches/fixtures.inc
 .include cells/awasub_bias.sp
 .include cells/awasub_clkgen.sp
 .include cells/awasub_oos_amp.sp
@@ -10,8 +11,7 @@ Ibias vdd ibias 10u
 Xbias ibias pbias vcm vref2 vdd 0 awasub_bias
 
 * hold: clock held low through its 50 ohm source
-Vclk clksrc 0 0
-Rclk clksrc clk 50
+Xclock clk 0 awasub_clock_source
 Vcal cal_en 0 0
 Xclkgen clk cal_en trk trk_b rst rst_b hld dac_en strobe vdd 0 awasub_clkgen
 
@@ -31,8 +31,10 @@ XRSN inm sn 0 rppd w=4u l=0.5u b=0
 Xamp sp sn vcm vref2 hld rst rst_b pbias ibias ap an outp outn vdd 0 awasub_oos_amp
 Xdac d4 d3 d2 d1 d0 dac_en cal_en pbias ap an vdd 0 awasub_trim_dac
 Xlatch outp outn strobe comp vdd 0 awasub_latch
+Xadc outp outn adcp adcn 0 awasub_adc_model
 
 .control
+alter v.xclock.vclk dc = 0
 * each op opens a new plot, so results are carried in variables
 op
 let vhigh = v(vdd)

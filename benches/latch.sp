@@ -1,4 +1,5 @@
 awasub latch: decision time, held result, kickback and offset
+.include benches/fixtures.inc
 .include cells/awasub_latch.sp
 
 .param vcm=0.3 vdiff=1m coarse_start=-8m coarse_step=1m fine_step=0.25m
@@ -26,14 +27,11 @@ Bsrcn srcn 0 v = {vcm} - v(diff)/2
 * amplifier source resistance, hold capacitor, ADC sampler and wire
 XRsp srcp inp vss rppd w=1u l=19.2u b=0
 XCholdp inp vss cap_cmim w=22.36u l=22.36u
-XRadcp inp adcp vss rppd w=2u l=1.28u b=0
-XCadcp adcp vss cap_cmim w=8.165u l=8.165u
 XCwp inp vss cparasitic c=5f
 
 XRsn srcn inn vss rppd w=1u l=19.2u b=0
 XCholdn inn vss cap_cmim w=22.36u l=22.36u
-XRadcn inn adcn vss rppd w=2u l=1.28u b=0
-XCadcn adcn vss cap_cmim w=8.165u l=8.165u
+Xadc inp inn adcp adcn vss awasub_adc_model
 XCwn inn vss cparasitic c=5f
 
 * strobe from the clock generator's gates, 2 ns wide every 50 ns

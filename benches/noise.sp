@@ -1,4 +1,5 @@
 * awasub noise bench: input-referred hold noise, an estimate from .noise plus kT/C
+.include benches/fixtures.inc
 .include cells/awasub_bias.sp
 .include cells/awasub_clkgen.sp
 .include cells/awasub_trim_dac.sp
@@ -12,8 +13,7 @@ Ibias vdd ibias 10u
 Xbias ibias pbias vcm vref2 vdd 0 awasub_bias
 
 * clock: held high (track) and low (hold) for .noise, then a short run for the chain gains
-Vclk clksrc 0 PULSE({vdd} 0 {0.5/fclk} 100p 100p {0.5/fclk - 100p} {1/fclk})
-Rclk clksrc clk 50
+Xclock clk 0 awasub_clock_source fclk={fclk} delay={0.5/fclk}
 Vcal cal_en 0 0
 Xclkgen clk cal_en trk trk_b rst rst_b hld dac_en strobe vdd 0 awasub_clkgen
 
@@ -21,10 +21,7 @@ Xclkgen clk cal_en trk trk_b rst rst_b hld dac_en strobe vdd 0 awasub_clkgen
 .param step = 4m
 Vsrcp srcp vcm PWL(0 {step/2} {3/fclk} {step/2} {3/fclk + 1n} {-step/2}) ac 0.5
 Vsrcn srcn vcm PWL(0 {-step/2} {3/fclk} {-step/2} {3/fclk + 1n} {step/2}) ac -0.5
-Rsrcp srcp rfp 50
-Rsrcn srcn rfn 50
-Cpadp rfp 0 200f
-Cpadn rfn 0 200f
+Xrf srcp srcn rfp rfn 0 awasub_rf_port_dc
 
 Xcore rfp rfn vcm vref2 trk trk_b hld rst rst_b pbias ibias ap an outp outn vdd 0 awasub_core
 Xdac hi lo lo lo lo dac_en cal_en pbias ap an vdd 0 awasub_trim_dac
@@ -33,10 +30,13 @@ Vhi hi 0 {vdd}
 Xlatch outp outn strobe comp vdd 0 awasub_latch
 
 * ADC model
-XRADCP outp adcp 0 rppd w=1u l=0.72u b=0
-XRADCN outn adcn 0 rppd w=1u l=0.72u b=0
-XCADCP adcp 0 cap_cmim w=8.1u l=8.1u
-XCADCN adcn 0 cap_cmim w=8.1u l=8.1u
+Xadc outp outn adcp adcn 0 awasub_adc_model
+
+* In hold, sp/sn with the pair gates gp/gn and outp/outn keep only the charge of the last track, with no DC
+* path, so the hold operating point fell back to a transient at ss_cold. A 10 Gohm shunt on every node stands
+* for that charge. Its corner on 100 fF is 160 Hz, far below the fclk/4 where the noise is integrated from,
+* and it leaks 2.5e-6 of a held sample in a 25 ns hold.
+.option rshunt = 1e10
 
 .control
 * Noise is integrated from fclk/4. Each node is reset every period and the OOS takes the difference of
@@ -48,7 +48,7 @@ let f_low = const.fclk / 4
 op
 let vhigh = v(vdd)
 set vhigh = "$&vhigh"
-alter Vclk dc = $vhigh
+alter v.xclock.vclk dc = $vhigh
 noise v(xcore.sp, xcore.sn) Vsrcp dec 10 $&f_low 300e9
 let n_cs = onoise_total^2
 set n_cs = "$&n_cs"
@@ -60,7 +60,7 @@ let n_c3_track = 2 * onoise_total^2
 set n_c3_track = "$&n_c3_track"
 
 * hold: noise on the held output, without the ADC's own kT/C on its sampling capacitor
-alter Vclk dc = 0
+alter v.xclock.vclk dc = 0
 noise v(outp, outn) Vsrcp dec 10 $&f_low 300e9
 let n_out_hold = onoise_total^2
 set n_out_hold = "$&n_out_hold"

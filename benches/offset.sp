@@ -1,4 +1,5 @@
 * awasub offset bench: held output at zero input before and after calibration, referred to the pins
+.include benches/fixtures.inc
 .param fclk = 20e6
 .include cells/awasub_top.sp
 .model awasub_cal_logic d_cosim simulation="$ROOT/build/cosim/awasub_cal_cosim.so" delay=20p
@@ -8,8 +9,7 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
 
 * clock: 50 ohm source, 100 ps edges, high (track) first, so that the operating point is found in track
-Vclk clksrc 0 PULSE({vdd} 0 {0.5/fclk} 100p 100p {0.5/fclk - 100p} {1/fclk})
-Rclk clksrc clk 50
+Xclock clk 0 awasub_clock_source fclk={fclk} delay={0.5/fclk}
 
 * reset held through cycle 3 for the uncalibrated output, released in track of cycle 4
 Vrst rst_n 0 PWL(0 {vdd} 1n {vdd} 1.1n 0 {4.2/fclk} 0 {4.2/fclk + 100p} {vdd})
@@ -18,22 +18,17 @@ Vrst rst_n 0 PWL(0 {vdd} 1n {vdd} 1.1n 0 {4.2/fclk} 0 {4.2/fclk + 100p} {vdd})
 .param step = 4m
 Vsrcp srcp xtop.vcm PWL(0 0 {12/fclk} 0 {12/fclk + 1n} {step/2} {14/fclk} {step/2} {14/fclk + 1n} {-step/2})
 Vsrcn srcn xtop.vcm PWL(0 0 {12/fclk} 0 {12/fclk + 1n} {-step/2} {14/fclk} {-step/2} {14/fclk + 1n} {step/2})
-Rsrcp srcp rfp 50
-Rsrcn srcn rfn 50
-Cpadp rfp 0 200f
-Cpadn rfn 0 200f
+Xrf srcp srcn rfp rfn 0 awasub_rf_port_dc
 
 Xtop rfp rfn clk rst_n ibias outp outn cal_done vdd 0 awasub_top
 
 * ADC model
-XRADCP outp adcp 0 rppd w=1u l=0.72u b=0
-XRADCN outn adcn 0 rppd w=1u l=0.72u b=0
-XCADCP adcp 0 cap_cmim w=8.1u l=8.1u
-XCADCN adcn 0 cap_cmim w=8.1u l=8.1u
+Xadc outp outn adcp adcn 0 awasub_adc_model
 
 
 .control
 save v(vdd) v(cal_done) v(rfp) v(rfn) v(adcp) v(adcn)
+save v(xtop.code4) v(xtop.code3) v(xtop.code2) v(xtop.code1) v(xtop.code0)
 let period = 1 / const.fclk
 let t_stop = 16 * period
 tran 10p $&t_stop 0 50p
@@ -72,5 +67,14 @@ let gain_db = db(abs(gain))
 echo "dc_gain_db = $&gain_db"
 echo "offset_uncal_mv = $&offset_uncal_mv"
 echo "offset_cal_mv = $&offset_cal_mv"
+
+* trim code that the search left
+meas tran bit4 find v(xtop.code4) at=$&t_cal_b
+meas tran bit3 find v(xtop.code3) at=$&t_cal_b
+meas tran bit2 find v(xtop.code2) at=$&t_cal_b
+meas tran bit1 find v(xtop.code1) at=$&t_cal_b
+meas tran bit0 find v(xtop.code0) at=$&t_cal_b
+let final_code = 16 * (bit4 gt half) + 8 * (bit3 gt half) + 4 * (bit2 gt half) + 2 * (bit1 gt half) + (bit0 gt half)
+echo "final_code = $&final_code"
 .endc
 .end

@@ -1,4 +1,5 @@
 * awasub s11 bench: differential input reflection in track and in hold, 1.56 to 1.61 GHz
+.include benches/fixtures.inc
 .include cells/awasub_bias.sp
 .include cells/awasub_clkgen.sp
 .include cells/awasub_trim_dac.sp
@@ -10,25 +11,20 @@ Ibias vdd ibias 10u
 Xbias ibias pbias vcm vref2 vdd 0 awasub_bias
 
 * clock level set by alter, track first
-Vclk clksrc 0 1.2
-Rclk clksrc clk 50
+Xclock clk 0 awasub_clock_source
 Vcal cal_en 0 0
 Xclkgen clk cal_en trk trk_b rst rst_b hld dac_en strobe vdd 0 awasub_clkgen
 
 * differential port, 50 ohm a side, pad estimate
 Vsrcp srcp 0 dc 0 ac 0.5
 Vsrcn srcn 0 dc 0 ac -0.5
-Rsrcp srcp padp_ac 50
-Rsrcn srcn padn_ac 50
-Ccoup padp_ac rfp 100p
-Ccoun padn_ac rfn 100p
-Cpadp rfp 0 200f
-Cpadn rfn 0 200f
+Xrf srcp srcn padp padn rfp rfn 0 awasub_rf_port
 
 Xcore rfp rfn vcm vref2 trk trk_b hld rst rst_b pbias ibias ap an outp outn vdd 0 awasub_core
 Xdac lo lo lo lo lo dac_en cal_en pbias ap an vdd 0 awasub_trim_dac
 Vlo lo 0 0
 Xlatch outp outn strobe comp vdd 0 awasub_latch
+Xadc outp outn adcp adcn 0 awasub_adc_model
 
 * In hold, sp/sn with the pair gates gp/gn (through M3/M4) and outp/outn keep only the charge of the last
 * track, with no DC path, so their operating point is set by leakage alone and Newton fails at ss_cold.
@@ -41,15 +37,15 @@ Xlatch outp outn strobe comp vdd 0 awasub_latch
 op
 let vhigh = v(vdd)
 set vhigh = "$&vhigh"
-alter Vclk dc = $vhigh
+alter v.xclock.vclk dc = $vhigh
 ac lin 11 1.56e9 1.61e9
-let gamma = 2 * (v(padp_ac) - v(padn_ac)) - 1
+let gamma = 2 * (v(padp) - v(padn)) - 1
 let s11 = db(gamma)
 meas ac s11_track max s11
 set s11_track = "$&s11_track"
-alter Vclk dc = 0
+alter v.xclock.vclk dc = 0
 ac lin 11 1.56e9 1.61e9
-let gamma = 2 * (v(padp_ac) - v(padn_ac)) - 1
+let gamma = 2 * (v(padp) - v(padn)) - 1
 let s11 = db(gamma)
 meas ac s11_hold max s11
 let s11_db = $s11_track

@@ -1,4 +1,5 @@
 * awasub track bench: track-mode bandwidth from the pins to the sampling capacitors
+.include benches/fixtures.inc
 .include cells/awasub_bias.sp
 .include cells/awasub_clkgen.sp
 .include cells/awasub_trim_dac.sp
@@ -10,25 +11,20 @@ Ibias vdd ibias 10u
 Xbias ibias pbias vcm vref2 vdd 0 awasub_bias
 
 * clock held high: track
-Vclk clksrc 0 {vdd}
-Rclk clksrc clk 50
+Xclock clk 0 awasub_clock_source
 Vcal cal_en 0 0
 Xclkgen clk cal_en trk trk_b rst rst_b hld dac_en strobe vdd 0 awasub_clkgen
 
 * differential source, 50 ohm a side, pad estimate, AC-coupled at vcm
 Vsrcp srcp 0 dc 0 ac 0.5
 Vsrcn srcn 0 dc 0 ac -0.5
-Rsrcp srcp padp_ac 50
-Rsrcn srcn padn_ac 50
-Ccoup padp_ac rfp 100p
-Ccoun padn_ac rfn 100p
-Cpadp rfp 0 200f
-Cpadn rfn 0 200f
+Xrf srcp srcn padp padn rfp rfn 0 awasub_rf_port
 
 Xcore rfp rfn vcm vref2 trk trk_b hld rst rst_b pbias ibias ap an outp outn vdd 0 awasub_core
 Xdac lo lo lo lo lo dac_en cal_en pbias ap an vdd 0 awasub_trim_dac
 Vlo lo 0 0
 Xlatch outp outn strobe comp vdd 0 awasub_latch
+Xadc outp outn adcp adcn 0 awasub_adc_model
 
 .control
 ac dec 40 10e6 40e9

@@ -1,4 +1,5 @@
 * Shared body of the whole-circuit benches. The including deck sets fclk, fif,
+.include benches/fixtures.inc
 * the fit start cycle and the RF start cycle.
 .include cells/awasub_top.sp
 .model awasub_cal_logic d_cosim simulation="$ROOT/build/cosim/awasub_cal_cosim.so" delay=20p
@@ -12,8 +13,7 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
 
 * clock: 50 ohm source, 100 ps edges, high (track) first, so that the operating point is found in track
-Vclk clksrc 0 PULSE({vdd} 0 {0.5/fclk} 100p 100p {0.5/fclk - 100p} {1/fclk})
-Rclk clksrc clk 50
+Xclock clk 0 awasub_clock_source fclk={fclk} delay={0.5/fclk}
 
 * reset: the logic model sees a falling rst_n only, so it falls at 1 ns; released in track of cycle 2
 Vrst rst_n 0 PWL(0 {vdd} 1n {vdd} 1.1n 0 {2/fclk + 0.2/fclk} 0 {2/fclk + 0.2/fclk + 100p} {vdd})
@@ -22,20 +22,12 @@ Vrst rst_n 0 PWL(0 {vdd} 1n {vdd} 1.1n 0 {2/fclk + 0.2/fclk} 0 {2/fclk + 0.2/fcl
 .param rf_amplitude = {sqrt(8 * 100 * 1e-6) / 2}
 Vrfp srcp 0 SIN(0 {rf_amplitude} 1575.42e6 {rf_cycle/fclk} 0 0)
 Vrfn srcn 0 SIN(0 {-rf_amplitude} 1575.42e6 {rf_cycle/fclk} 0 0)
-Rsrcp srcp padp 50
-Rsrcn srcn padn 50
-Ccoup padp rfp 100p
-Ccoun padn rfn 100p
-Cpadp rfp 0 200f
-Cpadn rfn 0 200f
+Xrf srcp srcn padp padn rfp rfn 0 awasub_rf_port
 
 Xtop rfp rfn clk rst_n ibias outp outn cal_done vdd 0 awasub_top
 
 * ADC model
-XRADCP outp adcp 0 rppd w=1u l=0.72u b=0
-XRADCN outn adcn 0 rppd w=1u l=0.72u b=0
-XCADCP adcp 0 cap_cmim w=8.1u l=8.1u
-XCADCN adcn 0 cap_cmim w=8.1u l=8.1u
+Xadc outp outn adcp adcn 0 awasub_adc_model
 
 
 .control

@@ -19,28 +19,28 @@ XMIP4 d4_b d4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * bit 0, 1 unit
 XMU0_0 s0 pbias vdd vdd sg13_lv_pmos w=0.25u l=1u ng=1          ; 0.25/1 of the 4/1 reference, about 0.75 uA, separate instances for mismatch
-XMDU0 s0 dac_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1          ; NMOS switches, ap and an sit near 0.3 V
-XMON0 s0 dac_en m0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMP0 m0 d0 ap vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMN0 m0 d0_b an vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMDU0 s0 dac_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1                ; dump in track keeps 1 unit flowing between holds, NMOS since ap and an sit near 0.3 V
+XMON0 s0 dac_en m0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1                ; series switch in hold, 0.5 um like the dump so the source sees one load in both phases
+XMP0 m0 d0 ap vss sg13_lv_nmos w=0.5u l=0.13u ng=1                     ; steers 1 unit to ap, 0.5 um wide, the least gate charge on ap that passes it in triode
+XMN0 m0 d0_b an vss sg13_lv_nmos w=0.5u l=0.13u ng=1                   ; steers 1 unit to an, the same size as its ap twin so both sides see one switch charge
 
 * bit 1, 2 units
 XMU1_0 s1 pbias vdd vdd sg13_lv_pmos w=0.25u l=1u ng=1
 XMU1_1 s1 pbias vdd vdd sg13_lv_pmos w=0.25u l=1u ng=1
-XMDU1 s1 dac_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMON1 s1 dac_en m1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMP1 m1 d1 ap vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMN1 m1 d1_b an vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMDU1 s1 dac_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1             ; dump in track keeps 2 units flowing between holds, 0.5 um like the hold path
+XMON1 s1 dac_en m1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1                ; series switch in hold, 0.5 um like the dump so the source sees one load in both phases
+XMP1 m1 d1 ap vss sg13_lv_nmos w=0.5u l=0.13u ng=1                     ; steers 2 units to ap, 0.5 um wide, the least gate charge on ap that passes it in triode
+XMN1 m1 d1_b an vss sg13_lv_nmos w=0.5u l=0.13u ng=1                   ; steers 2 units to an, the same size as its ap twin so both sides see one switch charge
 
 * bit 2, 4 units
 XMU2_0 s2 pbias vdd vdd sg13_lv_pmos w=0.25u l=1u ng=1
 XMU2_1 s2 pbias vdd vdd sg13_lv_pmos w=0.25u l=1u ng=1
 XMU2_2 s2 pbias vdd vdd sg13_lv_pmos w=0.25u l=1u ng=1
 XMU2_3 s2 pbias vdd vdd sg13_lv_pmos w=0.25u l=1u ng=1
-XMDU2 s2 dac_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMON2 s2 dac_en m2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMP2 m2 d2 ap vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMN2 m2 d2_b an vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMDU2 s2 dac_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1             ; dump in track keeps 4 units flowing between holds, 0.5 um like the hold path
+XMON2 s2 dac_en m2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1                ; series switch in hold, 0.5 um like the dump so the source sees one load in both phases
+XMP2 m2 d2 ap vss sg13_lv_nmos w=0.5u l=0.13u ng=1                     ; steers 4 units to ap, 0.5 um wide, the least gate charge on ap that passes it in triode
+XMN2 m2 d2_b an vss sg13_lv_nmos w=0.5u l=0.13u ng=1                   ; steers 4 units to an, the same size as its ap twin so both sides see one switch charge
 
 * bit 3, 8 units
 XMU3_0 s3 pbias vdd vdd sg13_lv_pmos w=0.25u l=1u ng=1
@@ -51,10 +51,10 @@ XMU3_4 s3 pbias vdd vdd sg13_lv_pmos w=0.25u l=1u ng=1
 XMU3_5 s3 pbias vdd vdd sg13_lv_pmos w=0.25u l=1u ng=1
 XMU3_6 s3 pbias vdd vdd sg13_lv_pmos w=0.25u l=1u ng=1
 XMU3_7 s3 pbias vdd vdd sg13_lv_pmos w=0.25u l=1u ng=1
-XMDU3 s3 dac_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMON3 s3 dac_en m3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMP3 m3 d3 ap vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMN3 m3 d3_b an vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMDU3 s3 dac_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1             ; dump in track keeps 8 units flowing between holds, 0.5 um like the hold path
+XMON3 s3 dac_en m3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1                ; series switch in hold, 0.5 um like the dump so the source sees one load in both phases
+XMP3 m3 d3 ap vss sg13_lv_nmos w=0.5u l=0.13u ng=1                     ; steers 8 units to ap, 0.5 um wide, the least gate charge on ap that passes it in triode
+XMN3 m3 d3_b an vss sg13_lv_nmos w=0.5u l=0.13u ng=1                   ; steers 8 units to an, the same size as its ap twin so both sides see one switch charge
 
 * bit 4, 16 units
 XMU4_0 s4 pbias vdd vdd sg13_lv_pmos w=0.25u l=1u ng=1
@@ -73,17 +73,17 @@ XMU4_12 s4 pbias vdd vdd sg13_lv_pmos w=0.25u l=1u ng=1
 XMU4_13 s4 pbias vdd vdd sg13_lv_pmos w=0.25u l=1u ng=1
 XMU4_14 s4 pbias vdd vdd sg13_lv_pmos w=0.25u l=1u ng=1
 XMU4_15 s4 pbias vdd vdd sg13_lv_pmos w=0.25u l=1u ng=1
-XMDU4 s4 dac_en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1            ; wider for the 12 uA of the MSB
-XMON4 s4 dac_en m4 vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMP4 m4 d4 ap vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMN4 m4 d4_b an vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMDU4 s4 dac_en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1                  ; dump in track, twice the width for the 12 uA of the MSB
+XMON4 s4 dac_en m4 vss sg13_lv_nmos w=1u l=0.13u ng=1                  ; series switch in hold, 1 um like the dump so the source sees one load in both phases
+XMP4 m4 d4 ap vss sg13_lv_nmos w=1u l=0.13u ng=1                       ; steers 16 units to ap, 1 um wide, the least gate charge on ap that passes it in triode
+XMN4 m4 d4_b an vss sg13_lv_nmos w=1u l=0.13u ng=1                     ; steers 16 units to an, the same size as its ap twin so both sides see one switch charge
 
 * half unit, on an during the search and on ap afterwards, so the residue is centred
 XMUH sh pbias vdd vdd sg13_lv_pmos w=0.25u l=2u ng=1           ; twice the unit length, about half a unit
-XMDUH sh dac_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMONH sh dac_en mh vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMPH mh cal_en_b ap vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMNH mh cal_en an vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMDUH sh dac_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1             ; dump in track keeps the half unit flowing between holds, 0.5 um like the hold path
+XMONH sh dac_en mh vss sg13_lv_nmos w=0.5u l=0.13u ng=1                ; series switch in hold, 0.5 um like the dump so the source sees one load in both phases
+XMPH mh cal_en_b ap vss sg13_lv_nmos w=0.5u l=0.13u ng=1               ; steers the half unit to ap, 0.5 um wide, the least gate charge on ap that passes it in triode
+XMNH mh cal_en an vss sg13_lv_nmos w=0.5u l=0.13u ng=1                 ; steers the half unit to an, the same size as its ap twin so both sides see one switch charge
 
 * wire loads
 XCWA ap vss cparasitic c=5f

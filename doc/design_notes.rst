@@ -60,17 +60,46 @@ A lone 5 kohm rppd gives 9.106 nV/rtHz at 27 C in ngspice .noise, against
 Operating point at -40 C with the clock generator held static
 -------------------------------------------------------------
 
-After the latch window was lengthened (a slow inverter and two sharpening
-inverters before hld), the track and s11 benches no longer find an
-operating point at ss_cold. Gmin and source stepping fail, and the
-transient fallback stops with "timestep too small". The same deck
-converges at -39.9 C and fails at -40, -40.5 and -41 C. Removing the
-strobe gate, the rst_b inverter or the clock generator's wire loads also
-lets it converge, and nodesets on every clock generator node do not. The
-whole and offset benches, which start their clock high from a pulse
-source, still converge at ss_cold. The cause is not found yet. The two rows
-stand in the pending list with their figures from the earlier clock
-generator (runs of 2026-12-20 at ss_cold).
+After the latch window was lengthened, the track and s11 benches found no
+operating point at ss_cold. Gmin and source stepping failed and the
+transient fallback stopped with "timestep too small", while the whole and
+offset benches, which start from a pulse, still converged. Run alone with
+its clock held high or low, the clock generator needed source stepping even
+at tt. The cause was the non-overlap loop. rst followed trk, the hold NOR
+took rst, and the track NOR took hld, so the two NORs and their drivers
+formed a ring of ten inversions. The static clock cuts that ring logically
+in either state, but Newton and gmin stepping still see a positive feedback
+loop with a large gain, and they wander off to NaN. A chain of four plain
+inverters already needs gmin stepping with the kit's PSP models here, so
+there is little margin to start with. Removing single devices or even a
+wire capacitor moved the outcome between success and failure (scratch
+deck of the clock generator alone at ss_cold), which is how a badly
+conditioned loop behaves.
+
+The hold NOR now takes a copy of the rst path instead of rst itself. Five
+small inverters from clkb fall with rst and do not depend on hld, so the
+ring is open. The track NOR still waits for hld, so trk rises after hld
+and dac_en fall by causality. The start of hold is now ordered by the
+delay of the copy plus the slow pull-up of XPHB. The clkgen bench shows a
+hold gap of 471, 686 and 349 ps at tt, ss_cold and ff_hot against 200 ps,
+and the other gaps as before. The clock generator alone converges by gmin
+stepping in both states, and the track bench gives 5.2 GHz at ss_cold
+(signoff sim, track, ss_cold).
+
+Operating point of the static benches in hold
+---------------------------------------------
+
+In hold, sp and sn, the pair gates behind M3 and M4, and outp and outn keep
+only the charge of the last track. They have no DC path, so their
+operating point is set by leakage alone, which at ss_cold is far below
+what Newton resolves. The s11 bench in hold and the noise bench in hold
+fell back to a transient operating point. A 1 Tohm shunt on every node
+did not help. A shunt of 1 Gohm on the gates alone or 10 Gohm on every
+node does, so both benches now carry `.option rshunt = 1e10` with a note
+that names these nodes. At 1.6 GHz it is 0.1 nS against about 1 mS for
+100 fF, and its corner on 100 fF is 160 Hz, far below the fclk/4 from which
+noise is integrated. The whole and offset benches start in track and no
+longer carry a shunt.
 
 Operating point in hold
 -----------------------

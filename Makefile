@@ -51,3 +51,13 @@ build/gds/%.gds: layout/%.tcl
 	rm -f $@
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
 	test -f $@ || { tail -n 20 build/gds/$*.log; exit 1; }
+
+# the short benches at the crossing corners, outside CI; benches/crossings.toml holds the corners
+.PHONY: crossings
+crossings: layout cosim
+	signoff sim benches/crossings.toml track s11 amp dac clkgen latch -j 4 --out build/crossings
+
+# offset bench with 30 mismatch samples at ff_hot, outside CI; benches/offset_spread.toml holds the rows
+.PHONY: offset-spread
+offset-spread: layout cosim
+	signoff sim benches/offset_spread.toml offset --corner ff_hot -j 3 --out build/offset_spread

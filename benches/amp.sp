@@ -32,6 +32,12 @@ Xdac hi lo lo lo lo dac_en cal_en pbias ap an vdd 0 awasub_trim_dac
 Xlatch outp outn strobe comp vdd 0 awasub_latch
 Xadc outp outn adcp adcn 0 awasub_adc_model
 
+* In hold, outp/outn keep only the charge of the last track, and the middle of the clock generator's track
+* NOR (pt) sits between two PMOS that are both off. Neither has a DC path, so at -40 C their operating point
+* is set by leakage alone and Newton fails. A 10 Gohm shunt on every node stands for that charge. It is
+* 0.1 nS against the 9 kohm loads at ap and an.
+.option rshunt = 1e10
+
 .control
 alter v.xclock.vclk dc = 0
 op

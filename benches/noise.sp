@@ -32,7 +32,8 @@ Xlatch outp outn strobe comp vdd 0 awasub_latch
 * ADC model
 Xadc outp outn adcp adcn 0 awasub_adc_model
 
-* In hold, sp/sn with the pair gates gp/gn and outp/outn keep only the charge of the last track, with no DC
+* In hold, sp/sn with the pair gates gp/gn and outp/outn keep only the charge of the last track, and the
+* middle of the clock generator's track NOR (pt) sits between two PMOS that are both off. None has a DC
 * path, so the hold operating point fell back to a transient at ss_cold. A 10 Gohm shunt on every node stands
 * for that charge. Its corner on 100 fF is 160 Hz, far below the fclk/4 where the noise is integrated from,
 * and it leaks 2.5e-6 of a held sample in a 25 ns hold.

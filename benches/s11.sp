@@ -27,7 +27,8 @@ Xlatch outp outn strobe comp vdd 0 awasub_latch
 Xadc outp outn adcp adcn 0 awasub_adc_model
 
 * In hold, sp/sn with the pair gates gp/gn (through M3/M4) and outp/outn keep only the charge of the last
-* track, with no DC path, so their operating point is set by leakage alone and Newton fails at ss_cold.
+* track, and the middle of the clock generator's track NOR (pt) sits between two PMOS that are both off.
+* None has a DC path, so their operating point is set by leakage alone and Newton fails at ss_cold.
 * A 10 Gohm shunt on every node stands for that charge. It is 0.1 nS against about 1 mS for 100 fF at 1.6 GHz.
 .option rshunt = 1e10
 

@@ -106,3 +106,116 @@ scratch run is named.
        diode (same L of 2 um), with RL raised to 9 kohm. ap and an sit
        near 0.3 V and the pair keeps at least 0.33 V.
      - amp bench, row pair_headroom (at least 0.15 V)
+
+Review of the drawn core and the model
+--------------------------------------
+
+Once the first cut had run, the plan gained the drawn core and the model.
+A reviewer with the specification, the plan, the locked limits, the first
+cut's netlists and the sign-off manual looked for faults between the
+parts, by reading only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 5 30 19
+
+   * - Id
+     - Failing case
+     - Sev.
+     - Fix, or the reason for none
+     - Covered by
+   * - DR10
+     - The circuit fault patched the amplifier's schematic, which is no
+       longer simulated once the amplifier is drawn, so it would catch
+       nothing or crash. A fault that patches a layout script needs a
+       rebuild, since signoff builds nothing.
+     - A
+     - The circuit fault now plants the same slip on the bias diode in
+       awasub_bias, which stays schematic (bias_diode_length). The layout
+       fault patches a Magic script and has build = "make layout".
+     - faults check of awasub.toml and core.toml
+   * - DR11
+     - C3/C4 and Cap were single squares in the schematic but unit arrays
+       in the plan, and LVS merges parallel MIMs by area and perimeter.
+     - A
+     - The schematic holds the drawn units: eight 94 fF units for each of
+       C3 and C4, four 0.1 pF units (8.1 um) for each Cap, four 94 fF units
+       for each Cs. The noise bench was rerun.
+     - lvs in core.toml; noise bench
+   * - DR12
+     - amplifier_input_capacitance read 97.3 fF at ss_cold against 100 fF,
+       and any coupling from gp to ap counts about six times.
+     - B
+     - gp and gn run about 9 um on Metal2 from M3/M4 to the pair. The
+       extraction gives 0.36 fF from gp to ap, most of it inside the pair.
+     - amp bench on the extracted amplifier
+   * - DR13
+     - The model's transistor reference left out the comparator and the
+       ADC model, which moves alpha by 0.58 dB.
+     - A
+     - Not built yet. The reference will be the whole bench's circuit
+       without the logic.
+     - model bench (pending)
+   * - DR14
+     - The crossings first planned were not the ones the specification
+       asks for, and signoff's --at cannot set the passive corners.
+     - B
+     - benches/crossings.toml holds the crossing corners, outside
+       signoff/, and make crossings runs the short benches there.
+     - make crossings, doc/crossings.rst
+
+Review of the first cut
+-----------------------
+
+The first cut's CI run was read against the specification and traced
+where a figure looked wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 5 30 19
+
+   * - Id
+     - Failing case
+     - Sev.
+     - Fix, or the reason for none
+     - Covered by
+   * - F1
+     - With its clock held high or low, the clock generator never reached
+       an operating point by Newton, so the track and s11 benches had no
+       figure at ss_cold.
+     - A
+     - The loop through the two NORs is opened by a copy of the rst path
+       (design notes, operating point at -40 C).
+     - track and s11 benches at every corner; clkgen bench
+   * - F2
+     - The s11 and noise benches found their hold operating point only by
+       ngspice's transient fallback, so a node could float and the noise
+       bench's hold term at ss_cold read 63 uV against 128 uV at tt.
+     - B
+     - A 10 Gohm node shunt in those two benches stands for the charge
+       held on sp, the pair gates and outp, with a note that names them.
+       The hold term now reads about 104 uV at ss_cold.
+     - s11 and noise benches; their logs carry no transient fallback
+   * - F3
+     - The whole, offset and s11 benches carried a 1 Tohm node shunt
+       whose reason was gone.
+     - C
+     - Removed from the whole and offset benches. The s11 bench keeps a
+       named shunt (F2).
+     - whole and offset benches at every corner
+   * - F4
+     - The comparator's offset, not the DAC, set the calibrated offset.
+       In the worst sample the held output was +5.0 mV on the first
+       trial, the comparator read it as negative, and the search ended
+       on the reset code.
+     - A
+     - A comparator with twice the preamplifier gain and neutralised
+       latch inputs, split into separate instances so that mismatch is
+       drawn for each. The offset bench prints the final code.
+     - latch bench, row latch_offset; offset bench
+   * - F5
+     - The offset at ff_hot was judged on 10 samples, too few to show
+       the tail.
+     - B
+     - make offset-spread runs 30 samples at ff_hot outside CI.
+     - doc/offset_spread.rst

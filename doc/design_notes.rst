@@ -90,16 +90,21 @@ Operating point of the static benches in hold
 ---------------------------------------------
 
 In hold, sp and sn, the pair gates behind M3 and M4, and outp and outn keep
-only the charge of the last track. They have no DC path, so their
-operating point is set by leakage alone, which at ss_cold is far below
-what Newton resolves. The s11 bench in hold and the noise bench in hold
-fell back to a transient operating point. A 1 Tohm shunt on every node
-did not help. A shunt of 1 Gohm on the gates alone or 10 Gohm on every
-node does, so both benches now carry `.option rshunt = 1e10` with a note
-that names these nodes. At 1.6 GHz it is 0.1 nS against about 1 mS for
-100 fF, and its corner on 100 fF is 160 Hz, far below the fclk/4 from which
-noise is integrated. The whole and offset benches start in track and no
-longer carry a shunt.
+only the charge of the last track. The middle node of the clock
+generator's track NOR (pt) sits between two PMOS that are both off. None
+of these has a DC path, so their operating point is set by leakage alone,
+which at -40 C is far below what Newton resolves. The s11 and noise
+benches in hold fell back to a transient operating point, and the dac
+bench, once it took hold from the clock generator, found none at all for
+three of its five steps at ss_cold (first crossings run, doc/crossings.rst).
+A 1 Tohm shunt on every node did not help. A 10 Gohm path on the gates
+alone fixed the s11 deck, and on outp and pt alone the dac deck (scratch
+decks at ss_cold). The static hold benches (s11, noise, amp, dac) now
+carry `.option rshunt = 1e10` with a note that names these nodes. At
+1.6 GHz it is 0.1 nS against about 1 mS for 100 fF, its corner on 100 fF
+is 160 Hz, far below the fclk/4 from which noise is integrated, and it is
+0.1 nS against the 9 kohm loads. The whole and offset benches start in
+track and carry no shunt.
 
 Operating point in hold
 -----------------------

@@ -46,10 +46,13 @@ blocks schematic.
      -
 
 Mean plus three sigma is 1.66 mV against the 3 mV limit, so the aim is
-met with 1.3 mV to spare. The LSB at the pins is about 0.55 mV here
-(1.84 mV at the amplifier input over a chain gain of about 3.4), so half
-an LSB is 0.27 mV. The spread after calibration is wider than that, which
-means the comparator's offset, referred back through the chain, is now
-the larger term. The uncalibrated offset has the same sign in every
-sample (0.98 to 2.84 mV), so it is mostly switch injection that OOS does
-not cancel, and the search removes it.
+met with 1.3 mV to spare. Two terms set the calibrated spread. An LSB is
+about 1.9 mV at the amplifier input at this corner (dac bench at the fast
+crossings, doc/crossings.rst), or about 2.2 mV at the pins after charge
+sharing of 0.84, so the search can leave up to about 1.1 mV. The
+comparator's offset, at most 3.6 mV at its input in 10 samples (latch
+bench, ff_hot), is divided by the gain of about 3.4 from the gates to the
+comparator and adds up to about 1.1 mV more. The uncalibrated offset has
+the same sign in every sample (0.98 to 2.84 mV), so it is mostly switch
+injection that OOS does not cancel, and the search removes it, ending
+on code 14 or 15 in every sample.

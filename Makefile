@@ -61,3 +61,10 @@ crossings: layout cosim
 .PHONY: offset-spread
 offset-spread: layout cosim
 	signoff sim benches/offset_spread.toml offset --corner ff_hot -j 3 --out build/offset_spread
+
+# layout pictures in doc/, from the built GDS
+.PHONY: layout-png
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/awasub_sampler.gds doc/awasub_sampler_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py --width 480 build/gds/awasub_oos_amp.gds doc/awasub_oos_amp_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py --width 1400 build/gds/awasub_sampler.gds:270 build/gds/awasub_oos_amp.gds:270 doc/awasub_core_layout.png

@@ -24,8 +24,11 @@ current was 1 um long. At the same W/L the longer device carried far more
 than its share, which pulled ap to 0.11 V at tt and 0.07 V at ss_cold and
 put the pair in triode (gain 6.5 dB at tt, 1 dB at ss_cold, scratch run).
 The bias diode and its copy are now 8/2 um, the same length as the 72/2 um
-sinks, so the ratio holds over the corners. The fault sink_length plants
-the opposite slip.
+sinks, so the ratio holds over the corners. The fault bias_diode_length
+plants the same slip on the drawn core, with the diode at 4/1 um. There
+the sinks leave saturation (ap at 0.09 V at tt) and shunt the loads, and
+the gain falls to 3.0, -1.8 and 7.9 dB at tt, ss_cold and ff_hot (signoff
+sim, amp bench on a patched copy).
 
 DAC span too wide
 -----------------

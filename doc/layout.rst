@@ -1,0 +1,92 @@
+Drawn core
+==========
+
+The core is drawn as its two leaves, awasub_sampler and awasub_oos_amp.
+Each is placed and wired by a short Magic script in layout/, which calls
+the kit's device generators, and ``make layout`` writes build/gds/CELL.gds.
+Both leaves pass the kit's KLayout DRC and match their schematics in LVS
+(signoff/core.toml), and every bench that includes the core simulates the
+Magic extraction (capacitance only).
+
+.. figure:: awasub_core_layout.png
+
+   awasub_sampler (left, turned so that sp and sn face the amplifier) and
+   awasub_oos_amp (right). Made by scripts/layout_png.py with ``make
+   layout-png`` from the GDS of ``make layout``.
+
+Sampling network
+----------------
+
+The sampler is 46 by 36.5 um (1679 um2). The switches sit in one row,
+MD1, M1, M2, M2, M1, MD2: each of M1 and M2 is two halves of five 2 um
+fingers in an A B B A order, and the half-size dummies take the ends. One
+ptap ring around the row is tied to vss. The eight 94 fF units of Cs form
+a 2 by 4 array, A B B A over B A A B, with their bottom plates on one
+vss plane and their top plates strapped to sp and sn on TopMetal2 with
+equal lengths. The two terminations are mirrored about the axis, rfp and
+rfn leave on the south edge with vcm on the axis, and sp and sn leave on
+the north edge. trk runs on a 1 um Metal2 line south of the switch row.
+It crosses the rf connections but neither sp nor sn.
+
+.. figure:: awasub_sampler_layout.png
+
+   awasub_sampler, made by scripts/layout_png.py.
+
+OOS amplifier
+-------------
+
+The amplifier is 43.6 by 120 um (5232 um2) with one axis of symmetry.
+From the sampler edge up: the hold and reset switches (M3, M5, M5D on the
+left, M4, M6, M6D on the right), the input pair, the tail, the sinks, the
+two loads, the two Cap arrays, the C3/C4 arrays and the output switches
+M9, M11 and M10 at the far edge, where outp and outn leave.
+
+- The pair is drawn as D A A B B B B A A D in one n-well tied to cs, so
+  both halves share one centroid and the end dummies give the outer
+  fingers the same neighbours as the inner ones. gp and gn run about
+  9 um on Metal2 from M3 and M4 to the gate straps.
+- The sinks are eight 9 um fingers a side, A A B B B B A A. The
+  schematic lists them with ng=8 to match.
+- RLA and RLB are two straight bars side by side, so that both see the
+  same poly gradient. They are not split and interleaved as planned.
+- Cap and C3/C4 are one array a side, mirrored about the axis. The C3/C4
+  bottom plates join the Cap top plates through TopVia1.
+- rst has to pass the pair to reach M9 to M11. It runs on Metal4 up the
+  axis, so it couples to both halves alike, but it crosses the pair's
+  straps and runs between the ap and an plates.
+
+.. figure:: awasub_oos_amp_layout.png
+
+   awasub_oos_amp, made by scripts/layout_png.py.
+
+Extracted capacitance
+---------------------
+
+The figures below are sums of the coupling capacitors in the netlists of
+``signoff extract signoff/core.toml`` on 2026-12-20, read by hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total
+     - Largest parts
+   * - sp, sn
+     - 28.0, 26.9 fF
+     - vss 12.8 and 11.9, each other 9.8, rfp or rfn 3.5
+   * - gp, gn
+     - 4.2, 3.8 fF
+     - vss 1.4 and 1.2, cs 1.1 and 1.0, ap or an 0.36
+   * - ap, an
+     - 48.2, 46.1 fF
+     - vss 23.4 and 22.6, outp or outn 9.5, each other 4.9, nbias 4.7 and 4.1
+
+The 0.36 fF from gp to ap counts about six times through Miller. Most of
+it lies inside the pair, where each gate finger runs beside a drain. On
+the extracted amplifier the input capacitance with Miller reads 82 to
+88 fF over the CI and crossing corners, below the schematic's 91 to 93 fF,
+because the schematic's devices carry the kit's own estimate of their
+wiring.
+
+Magic writes rppd without its EXTBlock layer (111/0). Both scripts add it
+themselves, so the GDS needs no later step.

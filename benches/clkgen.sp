@@ -63,13 +63,13 @@ Vsrcn srcn 0 0.2995
 * amplifier source resistance, output capacitor and ADC sampler
 XRsp srcp inp vss rppd w=1u l=19.2u b=0
 XCoutp inp vss cap_cmim w=22.36u l=22.36u
-XRadcp inp adcp vss rppd w=1u l=0.72u b=0
-XCadcp adcp vss cap_cmim w=8.1u l=8.1u
 
 XRsn srcn inn vss rppd w=1u l=19.2u b=0
 XCoutn inn vss cap_cmim w=22.36u l=22.36u
-XRadcn inn adcn vss rppd w=1u l=0.72u b=0
-XCadcn adcn vss cap_cmim w=8.1u l=8.1u
+Xadc inp inn adcp adcn vss awasub_adc_model
+
+* rst wiring inside the drawn amplifier, round both edges to M5, M6 and M9 to M11 (its extraction)
+XCrstw rst vss cparasitic c=30f
 
 * comparator on strobe and its next stage
 Xlatch inp inn strobe comp vddl vss awasub_latch

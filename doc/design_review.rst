@@ -146,8 +146,10 @@ parts, by reading only.
      - amplifier_input_capacitance read 97.3 fF at ss_cold against 100 fF,
        and any coupling from gp to ap counts about six times.
      - B
-     - gp and gn run about 9 um on Metal2 from M3/M4 to the pair. The
-       extraction gives 0.36 fF from gp to ap, most of it inside the pair.
+     - gp and gn run about 12 um on Metal2 from the switches to the pair,
+       and rst goes round the outer edges, off every differential net.
+       The extraction gives 0.37 fF from gp to ap, most of it inside the
+       pair, and the input capacitance reads 84 to 88 fF.
      - amp bench on the extracted amplifier
    * - DR13
      - The model's transistor reference left out the comparator and the

@@ -35,25 +35,35 @@ It crosses the rf connections but neither sp nor sn.
 OOS amplifier
 -------------
 
-The amplifier is 43.6 by 120 um (5232 um2) with one axis of symmetry.
-From the sampler edge up: the hold and reset switches (M3, M5, M5D on the
-left, M4, M6, M6D on the right), the input pair, the tail, the sinks, the
-two loads, the two Cap arrays, the C3/C4 arrays and the output switches
-M9, M11 and M10 at the far edge, where outp and outn leave.
+The amplifier is 45.2 by 120 um (5424 um2) with one axis of symmetry.
+From the sampler edge up: the hold and reset switches (M5, M3, M5D on the
+left from the edge inwards, M6, M4, M6D on the right), the input pair, the
+tail, the sinks, the two loads, the two Cap arrays, the C3/C4 arrays and
+the output switches M9, M11 and M10 at the far edge, where outp and outn
+leave.
 
 - The pair is drawn as D A A B B B B A A D in one n-well tied to cs, so
   both halves share one centroid and the end dummies give the outer
   fingers the same neighbours as the inner ones. gp and gn run about
-  9 um on Metal2 from M3 and M4 to the gate straps.
+  12 um on Metal2 from M5 and M6 to the gate straps.
 - The sinks are eight 9 um fingers a side, A A B B B B A A. The
   schematic lists them with ng=8 to match.
-- RLA and RLB are two straight bars side by side, so that both see the
-  same poly gradient. They are not split and interleaved as planned.
+- RLA and RLB are each drawn as two halves of 17.3 um in series, placed
+  A B over B A, so the two loads share one centroid. The RLA halves are
+  joined on Metal2 and the RLB halves on Metal3, because the two links
+  cross on the axis. LVS merges each pair of halves into the schematic's
+  single rppd of l 34.6. The extra heads add about 70 ohm to each load,
+  which raises the gain by about 0.03 dB.
 - Cap and C3/C4 are one array a side, mirrored about the axis. The C3/C4
   bottom plates join the Cap top plates through TopVia1.
-- rst has to pass the pair to reach M9 to M11. It runs on Metal4 up the
-  axis, so it couples to both halves alike, but it crosses the pair's
-  straps and runs between the ap and an plates.
+- rst crosses none of the differential nets. M5 and M6 sit outside M3
+  and M4, where their gates can be reached from the cell edges. From
+  there rst runs on Metal4 up both outer edges, outside the vss rails,
+  and comes down onto the top gate pads of M9 and M10. The two branches
+  are joined through the gates of M9, M11 and M10, which share one Metal1
+  line below the switches. Each lower corner carries an rst pin, and
+  both pins are on this one net. The price is that vcm now crosses sp and
+  sn, on Metal3 just above the south edge, to reach M5 and M6.
 
 .. figure:: awasub_oos_amp_layout.png
 
@@ -63,7 +73,8 @@ Extracted capacitance
 ---------------------
 
 The figures below are sums of the coupling capacitors in the netlists of
-``signoff extract signoff/core.toml`` on 2026-12-20, read by hand.
+``signoff extract signoff/core.toml``, for the sampler on 2026-12-20 and
+for the amplifier on 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -75,18 +86,25 @@ The figures below are sums of the coupling capacitors in the netlists of
      - 28.0, 26.9 fF
      - vss 12.8 and 11.9, each other 9.8, rfp or rfn 3.5
    * - gp, gn
-     - 4.2, 3.8 fF
-     - vss 1.4 and 1.2, cs 1.1 and 1.0, ap or an 0.36
+     - 4.4, 4.0 fF
+     - vss 1.6 and 1.4, cs 1.1 and 1.0, ap or an 0.37
    * - ap, an
-     - 48.2, 46.1 fF
+     - 47.2, 45.0 fF
      - vss 23.4 and 22.6, outp or outn 9.5, each other 4.9, nbias 4.7 and 4.1
+   * - rst
+     - 30.0 fF
+     - vss 28.1, outp or outn 0.33, ap or an 0.25
 
-The 0.36 fF from gp to ap counts about six times through Miller. Most of
+The 0.37 fF from gp to ap counts about six times through Miller. Most of
 it lies inside the pair, where each gate finger runs beside a drain. On
-the extracted amplifier the input capacitance with Miller reads 82 to
-88 fF over the CI and crossing corners, below the schematic's 91 to 93 fF,
-because the schematic's devices carry the kit's own estimate of their
-wiring.
+the extracted amplifier the input capacitance with Miller reads 84 to
+88 fF at the three CI corners, below the schematic's 91 to 93 fF, because
+the schematic's devices carry the kit's own estimate of their wiring.
+
+Routing rst round the edges gives it about 30 fF of wiring, against
+18 fF on the earlier route up the axis. Benches that include the core see
+it in the extraction. The clkgen bench, which loads the clock generator
+with models of the switches only, carries the same 30 fF on rst.
 
 Magic writes rppd without its EXTBlock layer (111/0). Both scripts add it
 themselves, so the GDS needs no later step.

@@ -34,9 +34,9 @@ proc write_block_gds {file cell layer rects} {
     close $f
 }
 
-# EXTBlock 0.18 um around the poly of RLA and RLB
+# EXTBlock 0.18 um around the poly of the four load segments
 write_block_gds awasub_oos_amp_extblock.gds awasub_oos_amp_extblock 111 \
-    {{-17.91 43.52 17.91 44.88} {-17.91 46.52 17.91 47.88}}
+    {{-19.34 43.52 -0.82 44.88} {0.82 43.52 19.34 44.88} {-19.34 46.52 -0.82 47.88} {0.82 46.52 19.34 47.88}}
 gds readonly true
 gds read awasub_oos_amp_extblock.gds
 gds readonly false
@@ -100,11 +100,13 @@ set fet {guard 1 viasrc 0 viadrn 0 viagate 0}
 set switch [concat $fet {gbc 0 full_metal 0}]
 
 # hold and input reset switches
+# M5 and M6 sit outside sp and sn, so that rst reaches them from the cell edges without crossing
+# sp, sn, gp or gn. vcm crosses sp and sn instead.
+place M5  $nmos -9.6 6.0 0 w 1   l 0.13 nf 1 {*}$switch
 place M3  $nmos -7.2 6.0 0 w 2   l 0.13 nf 1 {*}$switch
-place M5  $nmos -4.8 6.0 0 w 1   l 0.13 nf 1 {*}$switch
 place M5D $nmos -2.4 6.0 0 w 0.5 l 0.13 nf 1 {*}$switch
+place M6  $nmos  9.6 6.0 0 w 1   l 0.13 nf 1 {*}$switch
 place M4  $nmos  7.2 6.0 0 w 2   l 0.13 nf 1 {*}$switch
-place M6  $nmos  4.8 6.0 0 w 1   l 0.13 nf 1 {*}$switch
 place M6D $nmos  2.4 6.0 0 w 0.5 l 0.13 nf 1 {*}$switch
 
 # input pair in one n-well, fingers D A A B B B B A A D
@@ -120,9 +122,12 @@ place MT $pmos 0 25.0 0 w 10 l 1 nf 8 {*}$fet conn_gates 1
 # sinks, drains A A B B B B A A for a common centroid
 place MS $nmos 0 37.2 0 w 9 l 2 nf 16 {*}$fet conn_gates 1
 
-# loads side by side, so that both see the same poly gradient
-place RLA sg13g2::rppd 0 44.2 90 w 1 l 34.6 bar 0
-place RLB sg13g2::rppd 0 47.2 90 w 1 l 34.6 bar 0
+# loads as two series halves each, A B over B A
+# LVS merges the halves back into one rppd of l 34.6 as in the schematic.
+place RLA1 sg13g2::rppd -10.08 44.2 90 w 1 l 17.3 bar 0
+place RLB1 sg13g2::rppd  10.08 44.2 90 w 1 l 17.3 bar 0
+place RLB2 sg13g2::rppd -10.08 47.2 90 w 1 l 17.3 bar 0
+place RLA2 sg13g2::rppd  10.08 47.2 90 w 1 l 17.3 bar 0
 
 # Cap and C3/C4, each side one array, mirrored about the axis
 set cap sg13g2::cap_cmim
@@ -136,17 +141,16 @@ place M9  $nmos -3.0 118.0 0 w 1 l 0.13 nf 1 {*}$switch
 place M11 $nmos  0.0 118.0 0 w 1 l 0.13 nf 1 {*}$switch
 place M10 $nmos  3.0 118.0 0 w 1 l 0.13 nf 1 {*}$switch
 
-# switch gates, nested so that no gate line crosses another
-foreach {x y1 y2} {7.2 1.0 4.86  4.8 1.7 5.36  2.4 3.1 5.61} {
+# switch gates, hld and rst_b nested between sp and sn, rst out to the edges
+foreach {x y1 y2} {9.6 1.7 5.36  7.2 1.0 4.86  2.4 3.1 5.61} {
     rect m1 [expr {-$x - 0.13}] $y1 [expr {-$x + 0.13}] $y2
     rect m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 }
 rect m1 -7.33 1.0 7.33 1.3
-rect m1 -4.93 1.7 4.93 2.0
 rect m1 -2.53 3.1 2.53 3.4
 
 # unused top gate pads widened for metal area
-foreach {x y} {7.2 7.14  4.8 6.64  2.4 6.39} {
+foreach {x y} {9.6 6.64  7.2 7.14  2.4 6.39} {
     rect m1 [expr {-$x - 0.4}] $y [expr {-$x + 0.4}] [expr {$y + 0.16}]
     rect m1 [expr {$x - 0.4}] $y [expr {$x + 0.4}] [expr {$y + 0.16}]
 }
@@ -157,32 +161,35 @@ via via1  7.455 5.215
 rect m2 -7.585 0 -7.325 5.36
 rect m2  7.325 0  7.585 5.36
 
-# vcm under the switches
-via via1 -4.545 5.715
-via via1  4.545 5.715
-rect m2 -4.675 2.4 -4.415 5.86
-rect m2  4.415 2.4  4.675 5.86
-rect m2 -4.675 2.4 4.675 2.7
+# vcm under the switches, over sp and sn on metal3
+via via1 -9.345 5.715
+via via1  9.345 5.715
+rect m2 -9.475 2.4 -9.215 5.86
+rect m2  9.215 2.4  9.475 5.86
+foreach x {-9.345 -6.4 6.4 9.345} { via via2 $x 2.55 h }
+rect m3 -9.49 2.4 -6.255 2.7
+rect m3 6.255 2.4 9.49 2.7
+rect m2 -6.545 2.4 6.545 2.7
 
-# gp from M3, M5 and M5D
+# gp from M5, M3 and M5D
+via via1 -9.855 6.285
 via via1 -6.945 6.785
-via via1 -5.055 6.285
 via via1 -2.655 6.0
 via via1 -2.145 6.0
+rect m2 -9.985 6.14 -9.725 8.6
 rect m2 -7.075 6.64 -6.815 8.6
-rect m2 -5.185 6.14 -4.925 8.6
 rect m2 -2.785 5.855 -2.015 8.6
-rect m2 -7.075 8.3 1.89 8.6
+rect m2 -9.985 8.3 1.89 8.6
 
-# gn from M4, M6 and M6D
+# gn from M6, M4 and M6D
+via via1 9.855 6.285
 via via1 6.945 6.785
-via via1 5.055 6.285
 via via1 2.655 6.0
 via via1 2.145 6.0
+rect m2 9.725 6.14 9.985 7.9
 rect m2 6.815 6.64 7.075 7.9
-rect m2 4.925 6.14 5.185 7.9
 rect m2 2.015 5.855 2.785 7.9
-rect m2 0.45 7.6 7.075 7.9
+rect m2 0.45 7.6 9.985 7.9
 
 # pair gates, gp on the outer fingers, gn on the inner ones
 rect m1 -2.16 10.295 -1.32 10.455
@@ -235,13 +242,23 @@ via via2 8.15 34.045
 foreach x {-19.55 -19.04 -14.28 -9.52 -4.76 0 4.76 9.52 14.28 19.04 19.55} { via via1 $x 40.945 }
 rect m2 -21.8 40.8 21.8 41.09
 
-# loads, ap on the left end of RLA, an on the right end of RLB
-rect m2 -17.685 44.055 -8.0 44.345
+# loads, ap and an on the outer ends of the lower row, vss on the outer ends of the upper row
+rect m2 -19.155 44.055 -8.0 44.345
+rect m2 8.0 44.055 19.155 44.345
 via via2 -8.15 44.2
-rect m1 17.395 44.05 21.8 44.35
-rect m2 8.0 47.055 17.685 47.345
-via via2 8.15 47.2
-rect m1 -21.8 47.05 -17.395 47.35
+via via2 8.15 44.2
+rect m1 -21.8 47.05 -18.825 47.35
+rect m1 18.825 47.05 21.8 47.35
+
+# RLA halves joined on metal2, RLB halves on metal3 across it
+rect m2 -1.375 44.2 -1.005 45.85
+rect m2 -1.375 45.55 1.375 45.85
+rect m2 1.005 45.55 1.375 47.2
+via via2 1.19 44.2
+via via2 -1.19 47.2
+rect m3 1.04 44.05 1.34 46.3
+rect m3 -1.34 46.0 1.34 46.3
+rect m3 -1.34 46.0 -1.04 47.35
 
 # Cap bottom plates on vss, one plane out to the rails
 rect m5 -10.3 50.1 -9.7 69.9
@@ -293,26 +310,39 @@ foreach x {-3.0 0.0 3.0} {
 }
 rect m1 -3.13 115.6 3.13 115.9
 
-# rst up the axis to the output switches
-# It has to pass the pair to reach M9 to M11. On the axis it couples to both halves alike.
-rect m4 -0.15 1.85 0.15 115.75
-stack 0 1.85 {via1 via2 via3}
-stack 0 115.75 {via1 via2 via3}
+# rst up both outer edges, outside the vss rails
+# M9 to M11 sit inside outp and outn, so each branch comes down onto the top gate pad of M9 or M10,
+# and the two meet through those gates and the gate line below the switches. The pad vias are only
+# 0.21 um tall to clear the drain contacts and the ring.
+rect m4 -22.6 0 -22.3 119.8
+rect m4 22.3 0 22.6 119.8
+rect m1 -22.6 1.7 -9.47 2.0
+rect m1 9.47 1.7 22.6 2.0
+stack -22.4 1.85 {via1 via2 via3}
+stack 22.4 1.85 {via1 via2 via3}
+rect m4 -22.6 119.5 -3.11 119.8
+rect m4 3.11 119.5 22.6 119.8
+rect m2 -3.4 118.615 -3.11 119.8
+rect m2 3.11 118.615 3.4 119.8
+rect via1 -3.4 118.615 -3.11 118.825
+rect via1 3.11 118.615 3.4 118.825
+stack -3.255 119.6 {via2 via3}
+stack 3.255 119.6 {via2 via3}
 
 # vss rails and ring ties
 rect m3 -21.8 0 -21.2 120.0
 rect m3 21.2 0 21.8 120.0
-rect m1 -21.8 5.85 -7.885 6.15
-rect m1 -6.4 5.85 -5.6 6.15
-rect m1 -4.0 5.85 -3.2 6.15
-rect m1 7.885 5.85 21.8 6.15
-rect m1 5.6 5.85 6.4 6.15
-rect m1 3.2 5.85 4.0 6.15
+rect m1 -21.8 5.85 -10.285 6.15
+rect m1 -8.8 5.85 -8.0 6.15
+rect m1 -6.4 5.85 -3.2 6.15
+rect m1 10.285 5.85 21.8 6.15
+rect m1 8.0 5.85 8.8 6.15
+rect m1 3.2 5.85 6.4 6.15
 rect m1 -21.8 117.85 -3.685 118.15
 rect m1 -2.2 117.85 -0.8 118.15
 rect m1 0.8 117.85 2.2 118.15
 rect m1 3.685 117.85 21.8 118.15
-foreach {x y} {-21.5 6.0  21.5 6.0  21.5 44.2  -21.5 47.2  -21.5 118.0  21.5 118.0} {
+foreach {x y} {-21.5 6.0  21.5 6.0  -21.5 47.2  21.5 47.2  -21.5 118.0  21.5 118.0} {
     stack $x $y {via1 via2}
 }
 foreach x {-21.5 21.5} {
@@ -328,7 +358,8 @@ pin sn    m2  7.455 0.2
 pin vcm   m2  1.0 2.55
 pin vref2 m2  0 118.285
 pin hld   m1  1.5 1.15
-pin rst   m1 -1.5 1.85
+pin rst   m4 -22.45 0.2
+pin rst   m4  22.45 0.2
 pin rst_b m1  0 3.25
 rect m1 -0.3 30.14 0.3 30.3
 rect m1 -0.3 41.84 0.3 42.0

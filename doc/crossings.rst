@@ -69,7 +69,7 @@ Results
 -------
 
 The figures below come from ``make crossings`` started on Mon Dec 21
-00:13:02 UTC 2026 on commit 4e445b2. Every row meets its limit at every
+01:37:02 UTC 2026 on the circuits and layouts of commit b0b435a. Every row meets its limit at every
 crossing corner.
 
 .. list-table::
@@ -88,7 +88,7 @@ crossing corner.
      - 4.68
      - 6.95
      - 6.23
-     - 7.78
+     - 7.77
    * - input_reflection
      - s11.s11_db
      - at most -8 dB
@@ -99,52 +99,52 @@ crossing corner.
    * - amplifier_gain
      - amp.gain_db
      - at least 12 dB
-     - 15.68
-     - 13.77
-     - 14.67
-     - 14.89
+     - 15.71
+     - 13.81
+     - 14.72
+     - 14.91
    * - amplifier_input_capacitance
      - amp.cin_ff
      - at most 100 fF
-     - 87.6
-     - 81.9
-     - 83.1
-     - 88.2
+     - 88.1
+     - 82.4
+     - 83.6
+     - 88.7
    * - pair_headroom
      - amp.vsd_pair
      - at least 0.15 V
-     - 0.574
-     - 0.384
-     - 0.567
-     - 0.337
+     - 0.573
+     - 0.382
+     - 0.566
+     - 0.335
    * - dac_span
      - dac.span_mv
      - at least 15 mV
      - 19.10
-     - 27.50
-     - 18.93
+     - 27.52
+     - 18.94
      - 28.56
    * - dac_centre_step
      - dac.centre_step_lsb
      - 0.3 to 0.7 LSB
      - 0.549
-     - 0.544
+     - 0.543
      - 0.552
      - 0.535
    * - clkgen_hold_gap
      - clkgen.gap_hold_ps
      - at least 200 ps
-     - 685.6
-     - 490.4
-     - 688.4
-     - 347.4
+     - 599.9
+     - 442.2
+     - 617.5
+     - 304.0
    * - clkgen_reset_order
      - clkgen.gap_rst_ps
      - at least 0 ps
-     - 161.9
-     - 101.5
-     - 156.6
-     - 77.3
+     - 247.5
+     - 149.7
+     - 227.4
+     - 120.7
    * - clkgen_latch_window
      - clkgen.latch_window_ps
      - at least 300 ps
@@ -175,10 +175,12 @@ crossing corner.
      - 0
 
 The smallest margins are the amplifier gain at fast_hot_low (1.8 dB above
-its limit), the amplifier input capacitance at fast_wcs (11.8 fF under
+its limit), the amplifier input capacitance at fast_wcs (11.3 fF under
 it) and the DAC span at slow_bcs (18.9 mV against 15 mV). The clock rows
-are all closest to their limits at fast_wcs, where rst still falls 77 ps
-after trk and the hold gap keeps 147 ps above its 200 ps.
+are all closest to their limits at fast_wcs, where the hold gap keeps
+104 ps above its 200 ps. The gap is about 40 ps shorter than in the
+first runs, because the clkgen bench now carries the 30 fF of rst wiring
+inside the drawn amplifier.
 
 DAC bench at the slow corners
 -----------------------------

@@ -31,7 +31,9 @@ save v(vdd) v(cal_done) v(rfp) v(rfn) v(adcp) v(adcn)
 save v(xtop.code4) v(xtop.code3) v(xtop.code2) v(xtop.code1) v(xtop.code0)
 let period = 1 / const.fclk
 let t_stop = 16 * period
-tran 10p $&t_stop 0 50p
+* No RF here, so the clock edges set the steps. A 200 ps ceiling gives the same held offsets as 50 ps
+* within 0.1 uV at ff_hot (scratch run of both) in two thirds of the time.
+tran 10p $&t_stop 0 200p
 
 let vsupply = v(vdd)[0]
 let half = vsupply / 2

@@ -7,9 +7,11 @@ specification and model files and simulated nothing. A second reading of
 the plan added cases R1 and R2. Each finding below names the case that
 fails, its severity, what the design does about it and the run that covers
 it. Severity A breaks a binding row, B a block limit, C eats margin or
-prints a wrong figure. Figures are from the schematic sign-off run of
-2026-12-20 (.ci/run on a fresh clone) at tt, ss_cold and ff_hot, unless a
-scratch run is named.
+prints a wrong figure. Figures in this first table are from the schematic
+sign-off run of 2026-12-20 (.ci/run on a fresh clone) at tt, ss_cold and
+ff_hot, unless a scratch run is named. Figures in the two later tables
+are from the sign-off run of 2026-12-21 (.ci/run on a fresh clone, commit
+1d3cdfd), with the core extracted, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +151,7 @@ parts, by reading only.
      - gp and gn run about 12 um on Metal2 from the switches to the pair,
        and rst goes round the outer edges, off every differential net.
        The extraction gives 0.37 fF from gp to ap, most of it inside the
-       pair, and the input capacitance reads 84 to 88 fF.
+       pair, and the input capacitance reads 84.3 to 88.1 fF.
      - amp bench on the extracted amplifier
    * - DR13
      - The model's transistor reference left out the comparator and the
@@ -196,7 +198,8 @@ where a figure looked wrong.
      - B
      - A 10 Gohm node shunt in those two benches stands for the charge
        held on sp, the pair gates and outp, with a note that names them.
-       The hold term now reads about 104 uV at ss_cold.
+       The hold term now reads 104 uV at ss_cold, 107 uV at tt and
+       121 uV at ff_hot.
      - s11 and noise benches; their logs carry no transient fallback
    * - F3
      - The whole, offset and s11 benches carried a 1 Tohm node shunt
@@ -213,11 +216,14 @@ where a figure looked wrong.
      - A
      - A comparator with twice the preamplifier gain and neutralised
        latch inputs, split into separate instances so that mismatch is
-       drawn for each. The offset bench prints the final code.
+       drawn for each. The offset bench prints the final code. The
+       comparator offset is at most 3.62 mV in 30 samples and the
+       calibrated offset at most 1.30 mV.
      - latch bench, row latch_offset; offset bench
    * - F5
      - The offset at ff_hot was judged on 10 samples, too few to show
        the tail.
      - B
-     - make offset-spread runs 30 samples at ff_hot outside CI.
+     - make offset-spread runs 30 samples at ff_hot outside CI. Mean
+       plus three sigma is 1.66 mV against 3 mV.
      - doc/offset_spread.rst

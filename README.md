@@ -19,35 +19,49 @@ In track (clk high) the switches M1/M2 connect the sampling capacitors to the pi
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads, nothing extracted yet), taken from the sign-off run that `.ci/run` made on a fresh clone on 2026-12-20. The tt column is the typical corner (1.2 V, 27 C; the noise row at 85 C). The first twelve rows are the specification's, the rest are the design's own.
+The sampling network and the OOS amplifier are drawn (Magic scripts in layout/, both DRC and LVS clean), and every bench that includes them simulates their extraction. The clock generator, the DAC, the comparator and the bias stay schematic. The table gives each row at tt and at its worst corner of tt, ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 85 C), the noise row at 85 C.
 
-| Row | Limit | tt | Bench | Status |
+- Schematic: `signoff sim signoff/awasub.toml whole track s11 amp dac noise --schematic --corner tt,ss_cold,ff_hot --samples 0`, run on 2026-12-21 on commit b5bd51d (the same circuits as now). The other rows come from blocks that are schematic in both columns, so only the extracted column gives them.
+- Extracted core: the sign-off run of awasub.toml that `.ci/run` made on a fresh clone on 2026-12-21 (commit 1d3cdfd), with mismatch on the offset and comparator rows. "not run" marks a row that the schematic run left out.
+
+| Row | Limit | Bench | Schematic, tt | Schematic, worst corner | Extracted core, tt | Extracted core, worst corner |
+|---|---|---|---|---|---|---|
+| Conversion gain at 4.58 MHz IF (conversion_gain) | at least 0 dB | whole | 11.36 dB | 10.26 dB (ff_hot) | 11.49 dB | 10.41 dB (ff_hot) |
+| Held IF SNDR of the sine fit (if_sndr) | at least 30 dB | whole | 69.7 dB | 64.7 dB (ss_cold) | 69.9 dB | 62.3 dB (ss_cold) |
+| Track bandwidth from the pins (track_bandwidth) | at least 2.0 GHz | track | 8.59 GHz | 5.17 GHz (ss_cold) | 7.72 GHz | 4.68 GHz (ss_cold) |
+| Input reflection, 1.56 to 1.61 GHz (input_reflection) | at most -8 dB | s11 | -15.8 dB | -15.5 dB (ss_cold) | -15.3 dB | -15.1 dB (ss_cold) |
+| Offset after calibration, 10 samples a corner (offset_calibrated) | at most 3 mV | offset | not run | not run | 1.05 mV worst of 10 | 1.30 mV (ff_hot, sample 7) |
+| Offset before calibration, printed (offset_uncalibrated) | none | offset | not run | not run | 2.35 mV worst of 10 | 2.94 mV (ff_hot, sample 2) |
+| Hold noise at 85 C, an estimate from .noise plus kT/C (hold_noise) | at most 300 uV | noise | 211 uV | 232 uV (ff_hot) | 200 uV | 218 uV (ff_hot) |
+| Calibration length (calibration_cycles) | at most 64 cycles | whole | 6 cycles | 6 cycles (tt) | 6 cycles | 6 cycles (tt) |
+| Supply power, bias input included (supply_power) | at most 0.9 mW at tt | whole | 0.376 mW | 0.450 mW (ff_hot) | 0.378 mW | 0.378 mW (tt) |
+| Amplifier gain in hold (amplifier_gain) | at least 12 dB | amp | 15.00 dB | 13.97 dB (ff_hot) | 15.03 dB | 13.99 dB (ff_hot) |
+| DAC span at the amplifier input (dac_span) | at least 15 mV | dac | 23.8 mV | 19.1 mV (ss_cold) | 23.8 mV | 19.1 mV (ss_cold) |
+| Conversion gain at a 40 MHz clock (stretch) (conversion_gain_40mhz) | at least 0 dB | whole40 | not run | not run | 11.77 dB | 10.71 dB (ff_hot) |
+| Amplifier input capacitance with Miller (amplifier_input_capacitance) | at most 100 fF | amp | 92.1 fF | 93.3 fF (ss_cold) | 86.4 fF | 88.1 fF (ss_cold) |
+| Input pair source-drain voltage in hold (pair_headroom) | at least 0.15 V | amp | 0.458 V | 0.346 V (ff_hot) | 0.457 V | 0.344 V (ff_hot) |
+| Trim move at the end of the search (dac_centre_step) | 0.3 to 0.7 LSB | dac | 0.54 LSB | 0.53 to 0.55 LSB | 0.54 LSB | 0.53 to 0.55 LSB |
+
+The clock generator, the comparator and the search logic have benches of their own that hold no drawn block, so their rows have one set of figures, from the same CI run:
+
+| Row | Limit | Bench | tt | Worst corner |
 |---|---|---|---|---|
-| Conversion gain at 4.58 MHz IF (conversion_gain, if_gain_typical) | at least 0 dB | 11.75 dB | whole | met at all three corners (10.61 dB at ff_hot) |
-| Held IF SNDR of the sine fit (if_sndr) | at least 30 dB | 71.7 dB | whole | met at all three corners |
-| Track bandwidth from the pins (track_bandwidth) | at least 2.0 GHz | 8.53 GHz | track | pending: no operating point at ss_cold |
-| Input reflection, 1.56 to 1.61 GHz (input_reflection) | at most -8 dB | -15.6 dB | s11 | pending: no operating point at ss_cold |
-| Offset after calibration, 10 samples (offset_calibrated) | at most 3 mV | 0.98 mV worst | offset | met at all three corners (2.55 mV worst, ff_hot) |
-| Offset before calibration, 10 samples (offset_uncalibrated) | printed | 2.82 mV worst | offset | printed |
-| Hold noise at 85 C, an estimate from .noise plus kT/C (hold_noise) | at most 300 uV | 221 uV | noise | met at all three corners (239 uV at ff_hot) |
-| Calibration length (calibration_cycles) | at most 64 cycles | 6 cycles | whole | met |
-| Supply power, bias input included (supply_power) | at most 0.9 mW | 0.376 mW | whole | met |
-| Amplifier gain in hold (amplifier_gain) | at least 12 dB | 15.0 dB | amp | met (13.9 dB at ff_hot) |
-| DAC span at the amplifier input (dac_span) | at least 15 mV | 23.8 mV | dac | met (19.1 mV at ss_cold) |
-| Conversion gain at 40 MHz clock (conversion_gain_40mhz, stretch) | at least 0 dB | 12.09 dB | whole40 | met at all three corners |
-| Model agreement, model HD3, logic bench, reset test, flow slack and routing | | | | pending: not built yet |
-| Amplifier input capacitance with Miller | at most 100 fF | 95.5 fF | amp | met (97.3 fF at ss_cold) |
-| Input pair source-drain voltage in hold | at least 0.15 V | 0.436 V | amp | met (0.329 V at ff_hot) |
-| Trim move at the end of the search | 0.3 to 0.7 LSB | 0.54 LSB | dac | met |
-| Clock phase gaps: hold, reset order, latch window, track | 200, 0, 300, 200 ps | 519, 107, 858, 637 ps | clkgen | met |
-| Comparator decision margin before hld falls | at least 0 ps | 424 ps | clkgen | met |
-| Comparator errors, 1 mV either sign | 0 | 0 | latch | met |
-| Comparator offset, 10 samples | at most 4.5 mV | | latch | pending: the offset measurement does not work yet |
-| Search logic in d_cosim ends on the expected code | 0 codes | 0 | cal | met |
+| Hold gap (clkgen_hold_gap) | at least 200 ps | clkgen | 419 ps | 313 ps (ff_hot) |
+| rst falls after trk (clkgen_reset_order) | at least 0 ps | clkgen | 156 ps | 111 ps (ff_hot) |
+| Latch window (clkgen_latch_window) | at least 300 ps | clkgen | 871 ps | 696 ps (ff_hot) |
+| Track gap (clkgen_track_gap) | at least 200 ps | clkgen | 637 ps | 456 ps (ff_hot) |
+| Comparator decision margin before hld falls (latch_decision_margin) | at least 0 ps | clkgen | 446 ps | 403 ps (ff_hot) |
+| Comparator errors, 1 mV of either sign (latch_errors) | 0 | latch | 0 errors | 0 errors (tt) |
+| Comparator offset, 10 samples a corner (latch_offset) | at most 4.5 mV | latch | 2.38 mV worst of 10 | 3.62 mV (ff_hot, sample 7) |
+| Search logic in d_cosim ends on the expected code (calibration_logic_cosim) | 0 codes | cal | 0 codes | 0 codes (tt) |
 
-Wall time of each bench at tt in that run, with eight runs in parallel: whole 18.3 min, whole40 9.4 min, offset 3.1 min a sample, clkgen 2.2 min, noise 38 s, s11, latch and cal 9 s each, amp, dac and track under 3 s. A standalone whole run at tt took 13.8 min of CPU. The whole `.ci/run` took 27 min on eight cores (159 CPU minutes), against the plan's 40 minutes.
+The drawn core rows are also judged on their own in signoff/core.toml: track_bandwidth at least 2 GHz on the drawn sampler and amplifier_gain at least 12 dB on the drawn amplifier, both met at the three corners in that run (track bandwidth 4.68 GHz at ss_cold to 9.58 GHz, amplifier gain 13.99 dB at ff_hot to 15.72 dB), with DRC and LVS clean and the layout fault pair_gate_via caught by LVS. The short benches were also run outside CI at four crossing corners, every row met (doc/crossings.rst), and the offset bench with 30 samples at ff_hot gives mean plus three sigma of 1.66 mV (doc/offset_spread.rst).
 
-The rows that are not met yet, and every part not built yet, are in `signoff/pending`, which CI prints.
+![Drawn core: awasub_sampler (left) and awasub_oos_amp (right), made by scripts/layout_png.py from build/gds](doc/awasub_core_layout.png)
+
+The whole `.ci/run` of that run took 32.1 minutes on eight cores with nothing else running, the awasub.toml sign-off 31.4 minutes of it. Wall time of each bench in that run, the longest of its runs, with up to eight runs side by side: whole 26.4 min, whole40 16.6 min, offset 2.7 min a sample (30 samples), clkgen 3.1 min, noise 67 s, latch 21 s a sample, cal 10 s, dac, s11, amp and track under 10 s. The whole benches are the critical path: they start first, while whole40 waits for the 30 offset samples, because signoff runs the benches in the order of the rows.
+
+The parts not built yet (the model, the logic bench, the reset test, the flow and their faults) are in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -59,20 +73,23 @@ Run the tests:
 
     make test
 
-`make bench BENCH=amp CORNER=ss_cold` runs any other bench at one corner. `.ci/run` is the CI script. It builds the co-simulation library, runs `make test`, then `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and ends with a line of the form `N passed, N failed`.
+`make bench BENCH=amp CORNER=ss_cold` runs any other bench at one corner. `make layout` draws the two core leaves into build/gds, `make layout-png` redraws the pictures in doc/, `make crossings` runs the short benches at the crossing corners and `make offset-spread` the offset bench with 30 samples at ff_hot, both outside CI.
+
+`.ci/run` is the CI script. It builds the co-simulation library and the layouts, runs `make test`, then `signoff run` on each configuration in `signoff/` (awasub.toml for the whole sampler, core.toml for the drawn core), prints `signoff/pending` and ends with a line of the form `N passed, N failed`.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and `ngspice vlnggen`, Verilator, the IHP SG13G2 PDK under `$PDK_ROOT`, tclsh 8.6 with tcllib, GNU make, and `signoff`, the sign-off command installed on the machine. `signoff run signoff/awasub.toml` judges every row of the specification. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with XSPICE and `ngspice vlnggen`, Verilator, Magic, Netgen and KLayout (for the layouts and their checks), the IHP SG13G2 PDK under `$PDK_ROOT`, tclsh 8.6 with tcllib, GNU make, KLayout's Python module in `$PYTHON_EXE` for the pictures, and `signoff`, the sign-off command installed on the machine. `signoff run signoff/awasub.toml` judges every row of the specification. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the levels awasub_core and awasub_top |
+| layout/ | Magic scripts that draw awasub_sampler and awasub_oos_amp |
 | rtl/ | awasub_cal (the search) and its d_cosim wrapper |
-| benches/ | ngspice testbenches, one a figure group |
-| scripts/ | the sine fit and the post script of the whole benches (Tcl) |
-| signoff/ | the configuration, the locked limits and the pending list |
+| benches/ | ngspice testbenches, one a figure group, their shared fixtures, and the crossings and offset-spread configurations |
+| scripts/ | the sine fit and the post script of the whole benches (Tcl), and the layout pictures (KLayout Python) |
+| signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | unit tests of the scripts, their cases, and the planted faults |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes, crossings, offset spread and layout pictures |

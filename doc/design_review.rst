@@ -225,5 +225,5 @@ where a figure looked wrong.
        the tail.
      - B
      - make offset-spread runs 30 samples at ff_hot outside CI. Mean
-       plus three sigma is 1.66 mV against 3 mV.
+       plus three sigma is 2.21 mV against 3 mV (run of 2026-12-21, 03:02).
      - doc/offset_spread.rst

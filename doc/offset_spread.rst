@@ -16,9 +16,10 @@ sigma of the offset at the pins.
 Results
 -------
 
-Run started on Sun Dec 20 23:42:41 UTC 2026 on commit 9e1a8b7, 30 samples
+Run started on Mon Dec 21 03:02:31 UTC 2026 on commit 1d3cdfd, 30 samples
 (seeds 1 to 30), the sampler and the amplifier extracted, the other
-blocks schematic.
+blocks schematic. It was started by hand with ``-j 8`` in place of the
+target's ``-j 3``, which changes only the wall time.
 
 .. list-table::
    :header-rows: 1
@@ -27,32 +28,38 @@ blocks schematic.
      - Calibrated
      - Uncalibrated
    * - Worst of 30
-     - 1.85 mV (sample 28)
-     - 2.84 mV
+     - 1.88 mV (sample 27)
+     - 2.94 mV
    * - Least of 30
-     - 0.015 mV
-     - 0.98 mV
+     - 0.028 mV
+     - 1.30 mV
    * - Mean of the magnitude
-     - 0.41 mV
+     - 0.61 mV
      -
    * - Sigma of the magnitude
-     - 0.42 mV
-     - 0.45 mV
+     - 0.53 mV
+     - 0.41 mV
    * - Mean plus 3 sigma
-     - 1.66 mV
+     - 2.21 mV
      -
    * - Final code
-     - 14 or 15
+     - 14 to 16
      -
 
-Mean plus three sigma is 1.66 mV against the 3 mV limit, so the aim is
-met with 1.3 mV to spare. Two terms set the calibrated spread. An LSB is
+Mean plus three sigma is 2.21 mV against the 3 mV limit, so the aim is
+met with 0.8 mV to spare. Two terms set the calibrated spread. An LSB is
 about 1.9 mV at the amplifier input at this corner (dac bench at the fast
 crossings, doc/crossings.rst), or about 2.2 mV at the pins after charge
 sharing of 0.84, so the search can leave up to about 1.1 mV. The
 comparator's offset, at most 3.6 mV at its input in 10 samples (latch
 bench, ff_hot), is divided by the gain of about 3.4 from the gates to the
 comparator and adds up to about 1.1 mV more. The uncalibrated offset has
-the same sign in every sample (0.98 to 2.84 mV), so it is mostly switch
-injection that OOS does not cancel, and the search removes it, ending
-on code 14 or 15 in every sample.
+the same sign in every sample (1.30 to 2.94 mV), so it is mostly switch
+injection that OOS does not cancel, and the search removes it.
+
+An earlier run of the same target (Sun Dec 20 23:42:41 UTC 2026, commit
+9e1a8b7, before rst was routed round the amplifier's edges and before the
+offset bench's step ceiling was raised) gave 1.66 mV for mean plus three
+sigma and 1.85 mV worst. The systematic part of the uncalibrated offset
+moved between the two layouts (0.98 to 2.84 mV before), and with it the
+codes that the search ends on.

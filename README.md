@@ -55,7 +55,7 @@ The clock generator, the comparator and the search logic have benches of their o
 | Comparator offset, 10 samples a corner (latch_offset) | at most 4.5 mV | latch | 2.38 mV worst of 10 | 3.62 mV (ff_hot, sample 7) |
 | Search logic in d_cosim ends on the expected code (calibration_logic_cosim) | 0 codes | cal | 0 codes | 0 codes (tt) |
 
-The drawn core rows are also judged on their own in signoff/core.toml: track_bandwidth at least 2 GHz on the drawn sampler and amplifier_gain at least 12 dB on the drawn amplifier, both met at the three corners in that run (track bandwidth 4.68 GHz at ss_cold to 9.58 GHz, amplifier gain 13.99 dB at ff_hot to 15.72 dB), with DRC and LVS clean and the layout fault pair_gate_via caught by LVS. The short benches were also run outside CI at four crossing corners, every row met (doc/crossings.rst), and the offset bench with 30 samples at ff_hot gives mean plus three sigma of 1.66 mV (doc/offset_spread.rst).
+The drawn core rows are also judged on their own in signoff/core.toml: track_bandwidth at least 2 GHz on the drawn sampler and amplifier_gain at least 12 dB on the drawn amplifier, both met at the three corners in that run (track bandwidth 4.68 GHz at ss_cold to 9.58 GHz, amplifier gain 13.99 dB at ff_hot to 15.72 dB), with DRC and LVS clean and the layout fault pair_gate_via caught by LVS. The short benches were also run outside CI at four crossing corners, every row met (doc/crossings.rst), and the offset bench with 30 samples at ff_hot gives mean plus three sigma of 2.21 mV (doc/offset_spread.rst).
 
 ![Drawn core: awasub_sampler (left) and awasub_oos_amp (right), made by scripts/layout_png.py from build/gds](doc/awasub_core_layout.png)
 

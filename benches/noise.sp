@@ -36,7 +36,7 @@ Xadc outp outn adcp adcn 0 awasub_adc_model
 * middle of the clock generator's track NOR (pt) sits between two PMOS that are both off. None has a DC
 * path, so the hold operating point fell back to a transient at ss_cold. A 10 Gohm shunt on every node stands
 * for that charge. Its corner on 100 fF is 160 Hz, far below the fclk/4 where the noise is integrated from,
-* and it leaks 2.5e-6 of a held sample in a 25 ns hold.
+* and it leaks 2.5e-5 of a held sample on 100 fF in a 25 ns hold, less on the larger nodes.
 .option rshunt = 1e10
 
 .control

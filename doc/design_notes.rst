@@ -127,6 +127,22 @@ reads an output from which the trim is already decaying. A single
 StrongARM was slower still (596 ps at tt). We lengthened the latch window
 to 858, 1162 and 685 ps at tt, ss_cold and ff_hot with a slow inverter and
 two sharpening inverters before hld. The clkgen bench now drives the real
-comparator and prints decision_margin_ps, at least 369 ps (ff_hot). The
-comparator's offset, about 4 to 6 mV sigma in a scratch mismatch check, is
-still open.
+comparator and prints decision_margin_ps, at least 369 ps (ff_hot).
+
+Comparator offset
+-----------------
+
+That comparator had about 4 to 6 mV sigma at its input (scratch mismatch
+check), and its offset, not the DAC, set the calibrated offset. In the
+worst sample of the 0.1 CI run the held output was +5.0 mV on the first
+trial, the comparator read it as negative, and the search ended on the
+reset code, so calibration changed nothing (2.55 mV before and after).
+Most of the offset came from the latch stage, seen through a preamplifier
+gain of only about 1.5. The preamplifier pair is now 48/0.35 um a side
+behind a current-limiting tail, which doubles that gain, and the latch
+inputs got neutralising devices against the kick back onto the held
+inputs. Both pairs are separate instances, because the kit draws its
+mismatch once an instance. The latch bench now finds the switching point
+with a staircase and gives at most 3.62 mV in 10 samples a corner (CI run
+of 2026-12-21, against 4.5 mV), and the calibrated offset is at most
+1.30 mV in that run.

@@ -1,8 +1,11 @@
 # Sine fit at a known frequency, for the sampled outputs of the whole-circuit testbench
 
+package require math::linearalgebra
+
 namespace eval sinefit {
     namespace export read_samples fit
     variable minimum_samples 8
+    variable singular_ratio 1e-4
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
@@ -62,6 +65,7 @@ proc sinefit::read_samples {path} {
 # Least-squares fit of y = a cos(wt) + b sin(wt) + c to a flat {t y t y ...} list
 proc sinefit::fit {pairs frequency} {
     variable minimum_samples
+    variable singular_ratio
 
     if {![string is double -strict $frequency] || !($frequency > 0)} {
         error "frequency must be a positive number, got \"$frequency\""
@@ -75,66 +79,23 @@ proc sinefit::fit {pairs frequency} {
     }
     set omega [expr {2.0 * acos(-1) * $frequency}]
 
-    # Normal equations
-    foreach i {0 1 2} {
-        set right($i) 0.0
-        foreach j {0 1 2} {
-            set normal($i,$j) 0.0
-        }
-    }
+    # Design matrix
+    set design {}
+    set values {}
     foreach {time value} $pairs {
-        set basis [list [expr {cos($omega * $time)}] [expr {sin($omega * $time)}] 1.0]
-        foreach i {0 1 2} {
-            set row [lindex $basis $i]
-            set right($i) [expr {$right($i) + $row * $value}]
-            foreach j {0 1 2} {
-                set normal($i,$j) [expr {$normal($i,$j) + $row * [lindex $basis $j]}]
-            }
-        }
+        lappend design [list [expr {cos($omega * $time)}] [expr {sin($omega * $time)}] 1.0]
+        lappend values $value
     }
 
-    # Gaussian elimination with partial pivoting
-    set scale [expr {max($normal(0,0), $normal(1,1), $normal(2,2))}]
-    foreach k {0 1 2} {
-        set pivot $k
-        for {set i [expr {$k + 1}]} {$i < 3} {incr i} {
-            if {abs($normal($i,$k)) > abs($normal($pivot,$k))} {
-                set pivot $i
-            }
-        }
-        # A zero pivot means the sample times cannot tell cosine, sine and
-        # offset apart, as happens at DC or exactly at the Nyquist frequency.
-        if {abs($normal($pivot,$k)) < 1e-9 * $scale} {
-            error "fit is singular at $frequency Hz"
-        }
-        if {$pivot != $k} {
-            foreach j {0 1 2} {
-                set swap $normal($k,$j)
-                set normal($k,$j) $normal($pivot,$j)
-                set normal($pivot,$j) $swap
-            }
-            set swap $right($k)
-            set right($k) $right($pivot)
-            set right($pivot) $swap
-        }
-        for {set i [expr {$k + 1}]} {$i < 3} {incr i} {
-            set factor [expr {$normal($i,$k) / $normal($k,$k)}]
-            foreach j {0 1 2} {
-                set normal($i,$j) [expr {$normal($i,$j) - $factor * $normal($k,$j)}]
-            }
-            set right($i) [expr {$right($i) - $factor * $right($k)}]
-        }
+    # leastSquaresSVD quietly drops a zero singular value, so we look at the
+    # spread of the singular values first. A near-zero one means the sample
+    # times cannot tell cosine, sine and offset apart, as at DC or exactly at
+    # the Nyquist frequency.
+    set singular [lindex [math::linearalgebra::determineSVD $design] 1]
+    if {[tcl::mathfunc::min {*}$singular] < $singular_ratio * [tcl::mathfunc::max {*}$singular]} {
+        error "fit is singular at $frequency Hz"
     }
-    foreach k {2 1 0} {
-        set sum $right($k)
-        for {set j [expr {$k + 1}]} {$j < 3} {incr j} {
-            set sum [expr {$sum - $normal($k,$j) * $solution($j)}]
-        }
-        set solution($k) [expr {$sum / $normal($k,$k)}]
-    }
-    set a $solution(0)
-    set b $solution(1)
-    set c $solution(2)
+    lassign [math::linearalgebra::leastSquaresSVD $design $values] a b c
 
     # Residual
     set squares 0.0

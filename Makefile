@@ -68,3 +68,8 @@ layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/awasub_sampler.gds doc/awasub_sampler_layout.png
 	$(PYTHON_EXE) scripts/layout_png.py --width 480 build/gds/awasub_oos_amp.gds doc/awasub_oos_amp_layout.png
 	$(PYTHON_EXE) scripts/layout_png.py --width 1400 build/gds/awasub_sampler.gds:270 build/gds/awasub_oos_amp.gds:270 doc/awasub_core_layout.png
+
+# real-number model records at the typical corner's figures, outside CI; doc/model_records.rst holds them
+.PHONY: model-records
+model-records:
+	tclsh scripts/model_records.tcl build/records

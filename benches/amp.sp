@@ -21,7 +21,7 @@ Vlo lo 0 0
 
 * input at vcm through the 50 ohm termination, small differential AC
 Vinp inp vcm dc 0 ac 0.5
-Vinn inm vcm dc 0 ac -0.5
+Einn inm vcm inp vcm -1
 XRSP inp sp 0 rppd w=4u l=0.5u b=0
 XRSN inm sn 0 rppd w=4u l=0.5u b=0
 
@@ -55,5 +55,11 @@ let gain_db_real = real(gain_db)
 let cin_ff_real = real(cin_ff)
 echo "gain_db = $&gain_db_real"
 echo "cin_ff = $&cin_ff_real"
+
+* large-signal transfer in hold, for the model's cubic term
+dc Vinp -80m 80m 2m
+let input = v(inp) - v(inm)
+let transfer = v(ap) - v(an)
+wrdata amp_sweep.txt input transfer
 .endc
 .end

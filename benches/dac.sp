@@ -88,6 +88,8 @@ echo "span_up_mv = $&span_up"
 echo "span_down_mv = $&span_down"
 echo "span_mv = $&span_mv"
 echo "lsb_mv = $&lsb_mv"
+let trim_step_mv = ($out_top - $out_bottom) / 31 * 1e3
+echo "trim_step_mv = $&trim_step_mv"
 echo "centre_step_lsb = $&centre_step_lsb"
 .endc
 .end

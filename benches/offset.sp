@@ -16,8 +16,8 @@ Vrst rst_n 0 PWL(0 {vdd} 1n {vdd} 1.1n 0 {4.2/fclk} 0 {4.2/fclk + 100p} {vdd})
 
 * DC-coupled differential source at vcm, 50 ohm a side: zero, then +2 mV and -2 mV at the pins after calibration
 .param step = 4m
-Vsrcp srcp xtop.vcm PWL(0 0 {12/fclk} 0 {12/fclk + 1n} {step/2} {14/fclk} {step/2} {14/fclk + 1n} {-step/2})
-Vsrcn srcn xtop.vcm PWL(0 0 {12/fclk} 0 {12/fclk + 1n} {-step/2} {14/fclk} {-step/2} {14/fclk + 1n} {step/2})
+Vsrcp srcp xtop.xanalog.vcm PWL(0 0 {12/fclk} 0 {12/fclk + 1n} {step/2} {14/fclk} {step/2} {14/fclk + 1n} {-step/2})
+Vsrcn srcn xtop.xanalog.vcm PWL(0 0 {12/fclk} 0 {12/fclk + 1n} {-step/2} {14/fclk} {-step/2} {14/fclk + 1n} {step/2})
 Xrf srcp srcn rfp rfn 0 awasub_rf_port_dc
 
 Xtop rfp rfn clk rst_n ibias outp outn cal_done vdd 0 awasub_top
@@ -28,7 +28,7 @@ Xadc outp outn adcp adcn 0 awasub_adc_model
 
 .control
 save v(vdd) v(cal_done) v(rfp) v(rfn) v(adcp) v(adcn)
-save v(xtop.code4) v(xtop.code3) v(xtop.code2) v(xtop.code1) v(xtop.code0)
+save v(xtop.xanalog.code4) v(xtop.xanalog.code3) v(xtop.xanalog.code2) v(xtop.xanalog.code1) v(xtop.xanalog.code0)
 let period = 1 / const.fclk
 let t_stop = 16 * period
 * No RF here, so the clock edges set the steps. A 200 ps ceiling gives the same held offsets as 50 ps
@@ -71,11 +71,11 @@ echo "offset_uncal_mv = $&offset_uncal_mv"
 echo "offset_cal_mv = $&offset_cal_mv"
 
 * trim code that the search left
-meas tran bit4 find v(xtop.code4) at=$&t_cal_b
-meas tran bit3 find v(xtop.code3) at=$&t_cal_b
-meas tran bit2 find v(xtop.code2) at=$&t_cal_b
-meas tran bit1 find v(xtop.code1) at=$&t_cal_b
-meas tran bit0 find v(xtop.code0) at=$&t_cal_b
+meas tran bit4 find v(xtop.xanalog.code4) at=$&t_cal_b
+meas tran bit3 find v(xtop.xanalog.code3) at=$&t_cal_b
+meas tran bit2 find v(xtop.xanalog.code2) at=$&t_cal_b
+meas tran bit1 find v(xtop.xanalog.code1) at=$&t_cal_b
+meas tran bit0 find v(xtop.xanalog.code0) at=$&t_cal_b
 let final_code = 16 * (bit4 gt half) + 8 * (bit3 gt half) + 4 * (bit2 gt half) + 2 * (bit1 gt half) + (bit0 gt half)
 echo "final_code = $&final_code"
 .endc

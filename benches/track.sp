@@ -31,10 +31,14 @@ ac dec 40 10e6 40e9
 let pins = v(rfp) - v(rfn)
 let held = v(xcore.sp) - v(xcore.sn)
 let response = db(held / pins)
+wrdata track_response.txt response
 let response_lf = response[0]
 let edge = response_lf - 3
 meas ac f3db when response = edge fall = 1
 let bw_ghz = f3db / 1e9
 echo "bw_ghz = $&bw_ghz"
+meas ac response_in find response at=1575.42e6
+echo "track_lf_db = $&response_lf"
+echo "track_in_db = $&response_in"
 .endc
 .end

@@ -1,18 +1,10 @@
 * awasub_top: the whole sampler with its calibration logic
 * The deck that includes this level defines the model awasub_cal_logic (d_cosim),
 * because only the deck knows where the built library lies.
-.include cells/awasub_bias.sp
-.include cells/awasub_clkgen.sp
-.include cells/awasub_core.sp
-.include cells/awasub_trim_dac.sp
-.include cells/awasub_latch.sp
+.include cells/awasub_analog.sp
 
 .subckt awasub_top rfp rfn clk rst_n ibias outp outn cal_done vdd vss
-Xbias ibias pbias vcm vref2 vdd vss awasub_bias
-Xclkgen clk cal_en trk trk_b rst rst_b hld dac_en strobe vdd vss awasub_clkgen
-Xcore rfp rfn vcm vref2 trk trk_b hld rst rst_b pbias ibias ap an outp outn vdd vss awasub_core
-Xdac code4 code3 code2 code1 code0 dac_en cal_en pbias ap an vdd vss awasub_trim_dac
-Xlatch outp outn strobe comp vdd vss awasub_latch
+Xanalog rfp rfn clk ibias code4_l code3_l code2_l code1_l code0_l cal_en_l comp outp outn vdd vss awasub_analog
 
 * calibration logic, bridged in and out with explicit edges
 .model awasub_to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
@@ -22,24 +14,5 @@ Acal [clk_d rst_n_d comp_d] [code4_d code3_d code2_d code1_d code0_d cal_en_d ca
 Aout [code4_d code3_d code2_d code1_d code0_d cal_en_d cal_done_d]
 + [code4_l code3_l code2_l code1_l code0_l cal_en_l cal_done_l] awasub_to_cells
 
-* kit buffers, so that no bridge drives an analog block
-Xbuf4 code4 code4_l vdd vss sg13g2_buf_1
-Xbuf3 code3 code3_l vdd vss sg13g2_buf_1
-Xbuf2 code2 code2_l vdd vss sg13g2_buf_1
-Xbuf1 code1 code1_l vdd vss sg13g2_buf_1
-Xbuf0 code0 code0_l vdd vss sg13g2_buf_1
-Xbufen cal_en cal_en_l vdd vss sg13g2_buf_1
 Xbufdone cal_done cal_done_l vdd vss sg13g2_buf_1
-
-* wire loads
-XCW4 code4 vss cparasitic c=5f
-XCW3 code3 vss cparasitic c=5f
-XCW2 code2 vss cparasitic c=5f
-XCW1 code1 vss cparasitic c=5f
-XCW0 code0 vss cparasitic c=5f
-XCWEN cal_en vss cparasitic c=8f                           ; runs to the DAC and the clock generator
-XCWCP comp vss cparasitic c=5f
-XCWCK clk vss cparasitic c=10f
-XCWOP outp vss cparasitic c=8f                            ; core to the ADC and the latch
-XCWON outn vss cparasitic c=8f
 .ends awasub_top

@@ -1,0 +1,91 @@
+# Model bench: block figures at the corner, the real-number model built from them, and the transistor reference
+
+source [file join [file dirname [file normalize [info script]]] sinefit.tcl]
+source [file join [file dirname [file normalize [info script]]] model_common.tcl]
+
+proc require_env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set; the model bench runs under signoff"
+    }
+    return $::env($name)
+}
+
+proc main {} {
+    set root [pwd]
+    set folder [require_env SIGNOFF_DIR]
+    set header [require_env SIGNOFF_HEADER]
+    set netlist [require_env SIGNOFF_NETLIST]
+
+    # block figures
+    set track [model::simulate $folder track benches/track.sp $header $netlist]
+    set amp [model::simulate $folder amp benches/amp.sp $header $netlist]
+    set dac [model::simulate $folder dac benches/dac.sp $header $netlist]
+    set track_dc [expr {10 ** ([model::figure $track track_lf_db] / 20.0)}]
+    set track_in [expr {10 ** ([model::figure $track track_in_db] / 20.0)}]
+    set track_pole [expr {$model::f_in / sqrt(($track_dc / $track_in) ** 2 - 1.0)}]
+    lassign [model::cubic_fit [file join $folder amp amp_sweep.txt] 0.12] a1 a3
+    set trim_step [expr {1e-3 * [model::figure $dac trim_step_mv]}]
+
+    # transistor reference, with k and alpha from its own hold steps
+    set reference [model::simulate $folder reference benches/model_reference.sp $header $netlist]
+    set steps [model::read_columns [file join $folder reference step.txt] 6]
+    foreach column {cs g ap_hold ap_track adc_hold adc_track} {
+        set $column {}
+    }
+    foreach row $steps {
+        foreach column {cs g ap_hold ap_track adc_hold adc_track} value $row {
+            lappend $column $value
+        }
+    }
+    set ap_step {}
+    set adc_step {}
+    foreach hold $ap_hold before $ap_track out_hold $adc_hold out_before $adc_track {
+        lappend ap_step [expr {$hold - $before}]
+        lappend adc_step [expr {$out_hold - $out_before}]
+    }
+    set k_share [model::line_fit $cs $g]
+    set alpha [model::line_fit $ap_step $adc_step]
+    set a1_in_circuit [model::line_fit $g $ap_step]
+
+    set held_fit [sinefit::fit [sinefit::read_samples [file join $folder reference held.txt]] $model::f_if]
+    set pins_fit [sinefit::fit [sinefit::read_samples [file join $folder reference pins.txt]] $model::f_if]
+    set pins_amplitude [dict get $pins_fit amplitude]
+    set reference_gain_db [expr {20.0 * log10([dict get $held_fit amplitude] / $pins_amplitude)}]
+
+    # the model at the reference's stimulus and samples, then at -10 dBm for HD3
+    set parameters [dict create TRACK_DC $track_dc TRACK_POLE $track_pole K_SHARE $k_share A1 $a1 A3 $a3 \
+        ALPHA $alpha TRIM_STEP $trim_step]
+    set binary [model::build [file join $folder model] $parameters]
+    set model_gain [model::run_gain $binary [file join $folder model] $pins_amplitude 4 20]
+    set model_gain_db [dict get $model_gain gain_db]
+    set hd3_dbc [model::run_hd3 $binary [file join $folder model] [expr {10.0 * $pins_amplitude}]]
+
+    set figures [dict create \
+        gain_error_db [expr {abs($model_gain_db - $reference_gain_db)}] \
+        hd3_dbc $hd3_dbc \
+        model_gain_db $model_gain_db \
+        reference_gain_db $reference_gain_db \
+        reference_sndr_db [dict get $held_fit sndr_db] \
+        track_in_db [model::figure $track track_in_db] \
+        track_pole_ghz [expr {$track_pole / 1e9}] \
+        k_share $k_share \
+        a1 $a1 \
+        a1_in_circuit $a1_in_circuit \
+        a3 $a3 \
+        alpha $alpha \
+        trim_step_mv [expr {1e3 * $trim_step}]]
+    dict for {name value} $figures {
+        if {![model::finite $value]} {
+            error "$name = $value is not a finite number"
+        }
+    }
+    return $figures
+}
+
+if {[catch main figures]} {
+    puts stderr "model_bench: $figures"
+    exit 1
+}
+dict for {name value} $figures {
+    puts [format "%s = %.6g" $name $value]
+}

@@ -73,3 +73,22 @@ layout-png: layout
 .PHONY: model-records
 model-records:
 	tclsh scripts/model_records.tcl build/records
+
+# datasheet: the row table and the plots in doc/, from a sign-off run of awasub.toml, the model records
+# and the offset spread. RUN names the sign-off run in the table's note and in the plots.
+SIGNOFF_OUT ?= build/signoff/awasub
+RUN         ?= signoff run signoff/awasub.toml
+TRACK_DATA  := $(foreach corner,tt ss_cold ff_hot,$(SIGNOFF_OUT)/spec/track/$(corner)/track_response.txt)
+
+.PHONY: datasheet-table plots
+datasheet-table:
+	tclsh scripts/datasheet_table.tcl $(SIGNOFF_OUT)/spec/values.csv "$(RUN)" \
+		signoff/awasub.limits.toml signoff/awasub.toml > build/datasheet_rows.rst
+	mv build/datasheet_rows.rst doc/datasheet_rows.rst
+
+plots:
+	tclsh scripts/plots.tcl track doc/track_response.png "$(RUN)" $(TRACK_DATA)
+	tclsh scripts/plots.tcl held doc/held_output.png "$(RUN), tt" $(SIGNOFF_OUT)/spec/whole/tt/held.txt
+	tclsh scripts/plots.tcl histogram doc/offset_histogram.png "make offset-spread, ff_hot, 30 samples" \
+		build/offset_spread/spec/values.csv offset_spread_worst 3
+	tclsh scripts/plots.tcl gain doc/gain_frequency.png "make model-records, typical figures" build/records/gain_frequency.txt

@@ -35,10 +35,10 @@ proc main {out} {
     }
     record $out gain_frequency "f_in_hz gain_db (model, -30 dBm, 20 MHz clock)" $rows
 
-    # gain and HD3 against input level
+    # gain and HD3 against input level, up to -10 dBm, where the cubic term was fitted
     set binary [model::build [file join $out level] {}]
     set rows {}
-    foreach dbm {-40 -35 -30 -25 -20 -15 -10 -5} {
+    foreach dbm {-40 -35 -30 -25 -20 -15 -12 -10} {
         set amplitude [pins_amplitude $dbm]
         set result [model::run_gain $binary [file join $out level] $amplitude 4 256]
         set hd3 [model::run_hd3 $binary [file join $out level] $amplitude]

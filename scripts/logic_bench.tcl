@@ -70,10 +70,13 @@ proc main {} {
     return [list $failures $unknowns]
 }
 
-if {[catch main result]} {
-    puts stderr "logic_bench: $result"
-    exit 1
+# Command line: tclsh scripts/logic_bench.tcl
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch main result]} {
+        puts stderr "logic_bench: $result"
+        exit 1
+    }
+    lassign $result failures unknowns
+    puts "bench_failures = $failures"
+    puts "reset_unknowns = $unknowns"
 }
-lassign $result failures unknowns
-puts "bench_failures = $failures"
-puts "reset_unknowns = $unknowns"

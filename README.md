@@ -73,23 +73,25 @@ Run the tests:
 
     make test
 
-`make bench BENCH=amp CORNER=ss_cold` runs any other bench at one corner. `make layout` draws the two core leaves into build/gds, `make layout-png` redraws the pictures in doc/, `make crossings` runs the short benches at the crossing corners and `make offset-spread` the offset bench with 30 samples at ff_hot, both outside CI.
+`make bench BENCH=amp CORNER=ss_cold` runs any other bench at one corner, for example `make bench BENCH=model` (the model against its transistor reference), `make bench BENCH=logic` (the search logic around the model, and its reset test) or `make bench BENCH=flow` (the logic through OpenROAD). `make layout` draws the two core leaves into build/gds, `make layout-png` redraws the pictures in doc/, `make crossings` runs the short benches at the crossing corners and `make offset-spread` the offset bench with 30 samples at ff_hot, both outside CI. `make model-records` runs the model's records (gain across the band, gain and HD3 against level, SNR against clock jitter, the 40 MHz mode) into build/records. `make datasheet-table` and `make plots` remake the datasheet's row table and plots in doc/ from a sign-off run in build/signoff/awasub, the records and the offset spread.
 
-`.ci/run` is the CI script. It builds the co-simulation library and the layouts, runs `make test`, then `signoff run` on each configuration in `signoff/` (awasub.toml for the whole sampler, core.toml for the drawn core), prints `signoff/pending` and ends with a line of the form `N passed, N failed`.
+`.ci/run` is the CI script. It installs the Debian packages it needs, builds the co-simulation library and the layouts, runs `make test`, then `signoff run` on each configuration in `signoff/` (awasub.toml for the whole sampler, core.toml for the drawn core), prints `signoff/pending` and ends with a line of the form `N passed, N failed`. The model and logic benches build their Verilator and Icarus simulations from source inside the sign-off run.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and `ngspice vlnggen`, Verilator, Magic, Netgen and KLayout (for the layouts and their checks), the IHP SG13G2 PDK under `$PDK_ROOT`, tclsh 8.6 with tcllib, GNU make, KLayout's Python module in `$PYTHON_EXE` for the pictures, and `signoff`, the sign-off command installed on the machine. `signoff run signoff/awasub.toml` judges every row of the specification. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with XSPICE and `ngspice vlnggen`, Verilator 5 and Icarus Verilog (the model, the logic bench and the reset test), OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME` and Yosys (the logic's flow), Magic, Netgen and KLayout (for the layouts and their checks), the IHP SG13G2 PDK under `$PDK_ROOT`, tclsh 8.6 with tcllib, GNU make, KLayout's Python module in `$PYTHON_EXE` for the layout pictures, Debian's gnuplot-nox for the datasheet plots, and `signoff`, the sign-off command installed on the machine. `signoff run signoff/awasub.toml` judges every row of the specification. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block, and the levels awasub_core and awasub_top |
+| cells/ | one SPICE subcircuit a block, and the levels awasub_core, awasub_analog (the sampler without its logic) and awasub_top |
 | layout/ | Magic scripts that draw awasub_sampler and awasub_oos_amp |
 | rtl/ | awasub_cal (the search) and its d_cosim wrapper |
-| benches/ | ngspice testbenches, one a figure group, their shared fixtures, and the crossings and offset-spread configurations |
-| scripts/ | the sine fit and the post script of the whole benches (Tcl), and the layout pictures (KLayout Python) |
+| model/ | the real-number model of the sampler and its typical figures |
+| benches/ | ngspice testbenches, the model's transistor reference, the SystemVerilog testbenches of the model and the logic, their shared fixtures, and the crossings and offset-spread configurations |
+| flow/ | the OpenROAD flow's configuration, constraints and track grid for awasub_cal |
+| scripts/ | the sine fit, the whole benches' post script, the model, logic and flow benches, the model records, the datasheet table and plots (Tcl and gnuplot), and the layout pictures (KLayout Python) |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | unit tests of the scripts, their cases, and the planted faults |
-| doc/ | design review, design notes, crossings, offset spread and layout pictures |
+| doc/ | datasheet, design review, design notes, model records, crossings, offset spread and layout |

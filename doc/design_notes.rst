@@ -146,3 +146,37 @@ mismatch once an instance. The latch bench now finds the switching point
 with a staircase and gives at most 3.62 mV in 10 samples a corner (CI run
 of 2026-12-21, against 4.5 mV), and the calibrated offset is at most
 1.30 mV in that run.
+
+Model bench figures overwritten by a loop variable
+--------------------------------------------------
+
+The first run of the model bench at tt stopped after its 11-minute
+transistor reference with "figure track_in_db is missing". The loop that
+forms the hold steps used ``track`` as its variable and overwrote the
+track bench's figures. The loop variable was renamed, and the fit was then
+replayed on the same run's files: the model's gain was 0.04 dB from the
+reference's (scratch run, signoff sim of the model bench at tt,
+2026-12-21).
+
+Included files that lost their first line
+-----------------------------------------
+
+The model bench inlines every include of a deck that is not a leaf cell,
+and it dropped the first line of each inlined file as if it were a title.
+ngspice treats only the first line of the deck itself as a title, so a
+file that starts with a statement would have lost it without a warning.
+No file inlined today starts with one, so no figure was wrong. The unit
+test deck-1.2 showed it, and only the deck's own first line is dropped
+now.
+
+Third harmonic at -10 dBm
+-------------------------
+
+The model's HD3 at -10 dBm is -17 to -21 dBc over the corners against the
+stretch row's -45 dBc. The amplifier's DC sweep in hold shows why: its
+output at 96 mV of differential input is 0.43 V against 0.54 V from the
+small-signal gain, so the undegenerated pair is well into compression at
+the 0.12 V that -10 dBm puts on it. The gain rows and the offset budget
+were set first, and degeneration would cost gain that the ff_hot corner
+does not have, so the stretch row is left missed (datasheet, section
+Linearity).

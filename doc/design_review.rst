@@ -11,7 +11,9 @@ prints a wrong figure. Figures in this first table are from the schematic
 sign-off run of 2026-12-20 (.ci/run on a fresh clone) at tt, ss_cold and
 ff_hot, unless a scratch run is named. Figures in the two later tables
 are from the sign-off run of 2026-12-21 (.ci/run on a fresh clone, commit
-1d3cdfd), with the core extracted, unless another run is named.
+1d3cdfd), with the core extracted, unless another run is named. The model
+figures of DR8 and DR13 are from the sign-off run of awasub.toml on commit
+ad1c1ad (2026-12-21), which ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -78,9 +80,13 @@ are from the sign-off run of 2026-12-21 (.ci/run on a fresh clone, commit
      - At -10 dBm the pair gives HD3 of -26 to -31 dBc. A model fitted to
        small-signal gain alone would print a false pass.
      - C
-     - Not built yet. The model must take its cubic term from a large
-       signal DC sweep of the amplifier in hold.
-     - model bench (pending)
+     - The model bench sweeps the amplifier in hold from -160 to 160 mV
+       differential at each corner. A1 is the slope at zero and A3 the
+       cubic that fits the sweep within 120 mV, which covers the -10 dBm
+       input. The model's HD3 at -10 dBm is -21.1 dBc at tt,
+       -17.4 dBc at ss_cold and -21.4 dBc at ff_hot, so the stretch
+       row model_hd3 is printed as missed (datasheet, section Linearity).
+     - model bench, rows model_agreement and model_hd3
    * - DR9
      - At ff_hot gm and RL fall, so the amplifier gives about 12.4 dB
        against the 12 dB limit.
@@ -157,9 +163,13 @@ parts, by reading only.
      - The model's transistor reference left out the comparator and the
        ADC model, which moves alpha by 0.58 dB.
      - A
-     - Not built yet. The reference will be the whole bench's circuit
-       without the logic.
-     - model bench (pending)
+     - The reference is awasub_analog, the whole sampler without its
+       logic, which awasub_top also instantiates: the comparator with its
+       strobe gated, the ADC model, the code from sources through the
+       kit's buffers. k and alpha are fitted on its own hold steps, and
+       alpha reads 0.797 to 0.811 over the corners. The model's gain
+       differs from the reference's by 0.034 to 0.041 dB.
+     - model bench, row model_agreement
    * - DR14
      - The crossings first planned were not the ones the specification
        asks for, and signoff's --at cannot set the passive corners.

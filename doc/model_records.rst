@@ -22,7 +22,9 @@ Conversion gain at -30 dBm with a 20 MHz clock, fitted over 200 held
 samples. The steps of 4 MHz from 1561 MHz keep every fold clear of DC and
 of 10 MHz. The only term that depends on the input frequency is the
 track pole (7.74 GHz at tt), so the gain falls by about 0.01 dB across
-the band.
+the band. At 1565, 1585 and 1605 MHz the IF is 5 MHz, and the third
+harmonic (15 MHz) folds onto it, which adds the 0.004 dB steps in the
+plot of the datasheet.
 
 .. list-table::
    :header-rows: 1

@@ -84,7 +84,8 @@ proc read_values {path} {
     set values [dict create]
     foreach line [lrange $lines 1 end] {
         lassign [csv::split $line] row where value unit
-        if {![string is double -strict $value]} {
+        # string is double takes nan and inf, which ngspice prints for a failed measure
+        if {![string is double -strict $value] || ![regexp {^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$} $value]} {
             error "$path: \"$value\" of row $row is not a number"
         }
         dict lappend values $row [list [lindex $where 0] $value [expr {[llength $where] > 1}]]

@@ -19,10 +19,13 @@ In track (clk high) the switches M1/M2 connect the sampling capacitors to the pi
 
 ## Results
 
-The sampling network and the OOS amplifier are drawn (Magic scripts in layout/, both DRC and LVS clean), and every bench that includes them simulates their extraction. The clock generator, the DAC, the comparator and the bias stay schematic. The table gives each row at tt and at its worst corner of tt, ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 85 C), the noise row at 85 C.
+Release 0.3 is the whole specification. `signoff run signoff/awasub.toml` ends SIGNOFF PASS and `signoff run signoff/core.toml` ends SIGNOFF PASS, and `signoff/pending` is empty. The one row still missed is the stretch row model_hd3, which gates nothing (the datasheet, section Linearity, says by how much and what would close it). The [datasheet](doc/datasheet.rst) gives every row at every corner, the pins, the operating conditions and the calibration sequence.
+
+The sampling network and the OOS amplifier are drawn (Magic scripts in layout/, both DRC and LVS clean), and every bench that includes them simulates their extraction. The clock generator, the DAC, the comparator and the bias stay schematic. The real-number model (model/awasub_sampler.sv) takes its figures from block runs at each corner and is compared with a transistor reference on conversion gain. The table gives each row at tt and at its worst corner of tt, ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 85 C), the noise row at 85 C.
 
 - Schematic: `signoff sim signoff/awasub.toml whole track s11 amp dac noise --schematic --corner tt,ss_cold,ff_hot --samples 0`, run on 2026-12-21 on commit b5bd51d (the same circuits as now). The other rows come from blocks that are schematic in both columns, so only the extracted column gives them.
-- Extracted core: the sign-off run of awasub.toml that `.ci/run` made on a fresh clone on 2026-12-21 (commit 1d3cdfd), with mismatch on the offset and comparator rows. "not run" marks a row that the schematic run left out.
+- Extracted core: `signoff run signoff/awasub.toml` on commit ad1c1ad, 2026-12-21, with mismatch on the offset and comparator rows. It gave the same figures as the fresh-clone CI run of commit 1d3cdfd, because no circuit changed between them. "not run" marks a row that the schematic run left out.
+- Model: the model bench in the same sign-off run. The model's conversion gain is 11.54 dB at tt, 12.02 dB at ss_cold and 10.38 dB at ff_hot, against 11.50, 12.06 and 10.41 dB from its transistor reference (the whole sampler without its logic, at mid code, 20 held samples).
 
 | Row | Limit | Bench | Schematic, tt | Schematic, worst corner | Extracted core, tt | Extracted core, worst corner |
 |---|---|---|---|---|---|---|
@@ -37,12 +40,29 @@ The sampling network and the OOS amplifier are drawn (Magic scripts in layout/, 
 | Supply power, bias input included (supply_power) | at most 0.9 mW at tt | whole | 0.376 mW | 0.450 mW (ff_hot) | 0.378 mW | 0.378 mW (tt) |
 | Amplifier gain in hold (amplifier_gain) | at least 12 dB | amp | 15.00 dB | 13.97 dB (ff_hot) | 15.03 dB | 13.99 dB (ff_hot) |
 | DAC span at the amplifier input (dac_span) | at least 15 mV | dac | 23.8 mV | 19.1 mV (ss_cold) | 23.8 mV | 19.1 mV (ss_cold) |
-| Conversion gain at a 40 MHz clock (stretch) (conversion_gain_40mhz) | at least 0 dB | whole40 | not run | not run | 11.77 dB | 10.71 dB (ff_hot) |
+| Conversion gain at a 40 MHz clock (stretch) (conversion_gain_40mhz), 64 fitted cycles in that run, 32 since | at least 0 dB | whole40 | not run | not run | 11.77 dB | 10.71 dB (ff_hot) |
 | Amplifier input capacitance with Miller (amplifier_input_capacitance) | at most 100 fF | amp | 92.1 fF | 93.3 fF (ss_cold) | 86.4 fF | 88.1 fF (ss_cold) |
 | Input pair source-drain voltage in hold (pair_headroom) | at least 0.15 V | amp | 0.458 V | 0.346 V (ff_hot) | 0.457 V | 0.344 V (ff_hot) |
 | Trim move at the end of the search (dac_centre_step) | 0.3 to 0.7 LSB | dac | 0.54 LSB | 0.53 to 0.55 LSB | 0.54 LSB | 0.53 to 0.55 LSB |
 
-The clock generator, the comparator and the search logic have benches of their own that hold no drawn block, so their rows have one set of figures, from the same CI run:
+The model's rows, from the model bench of the same sign-off run, at tt and at its worst corner:
+
+| Row | Limit | Bench | tt | Worst corner |
+|---|---|---|---|---|
+| Model against transistors on conversion gain (model_agreement) | at most 0.5 dB | model | 0.041 dB | 0.041 dB (tt) |
+| Model HD3 at -10 dBm (stretch) (model_hd3) | at most -45 dBc | model | -21.1 dBc, missed | -17.4 dBc (ss_cold), missed |
+
+The calibration logic's rows, from the same sign-off run. They simulate no circuit corner: the logic bench runs RTL, and the flow times its own slow and fast corners with a 5 % derate at 40 MHz.
+
+| Row | Limit | Bench | Figure |
+|---|---|---|---|
+| Self-checking bench of awasub_cal around the model, 69 cases (logic_bench) | 0 failures | logic | 0 failures |
+| Outputs unknown after reset in Icarus (logic_reset) | 0 outputs | logic | 0 outputs |
+| Worst setup slack, routed, slow and fast corners (flow_setup_slack) | at least 0 ns | flow | 2.87 ns (slow corner) |
+| Worst hold slack, routed, slow and fast corners (flow_hold_slack) | at least 0 ns | flow | 0.128 ns (fast corner) |
+| Violations after detailed routing (flow_route_violations) | 0 | flow | 0 |
+
+The clock generator, the comparator and the search logic in d_cosim have benches of their own that hold no drawn block, so their rows have one set of figures, from the same sign-off run:
 
 | Row | Limit | Bench | tt | Worst corner |
 |---|---|---|---|---|
@@ -55,13 +75,13 @@ The clock generator, the comparator and the search logic have benches of their o
 | Comparator offset, 10 samples a corner (latch_offset) | at most 4.5 mV | latch | 2.38 mV worst of 10 | 3.62 mV (ff_hot, sample 7) |
 | Search logic in d_cosim ends on the expected code (calibration_logic_cosim) | 0 codes | cal | 0 codes | 0 codes (tt) |
 
-The drawn core rows are also judged on their own in signoff/core.toml: track_bandwidth at least 2 GHz on the drawn sampler and amplifier_gain at least 12 dB on the drawn amplifier, both met at the three corners in that run (track bandwidth 4.68 GHz at ss_cold to 9.58 GHz, amplifier gain 13.99 dB at ff_hot to 15.72 dB), with DRC and LVS clean and the layout fault pair_gate_via caught by LVS. The short benches were also run outside CI at four crossing corners, every row met (doc/crossings.rst), and the offset bench with 30 samples at ff_hot gives mean plus three sigma of 2.21 mV (doc/offset_spread.rst).
+The drawn core rows are also judged on their own in signoff/core.toml: track_bandwidth at least 2 GHz on the drawn sampler and amplifier_gain at least 12 dB on the drawn amplifier, both met at the three corners in `signoff run signoff/core.toml` on commit 0ef53ba, 2026-12-21 (track bandwidth 4.68 GHz at ss_cold to 9.58 GHz, amplifier gain 13.99 dB at ff_hot to 15.72 dB), with DRC and LVS clean and the layout fault pair_gate_via caught by LVS. The short benches were also run outside CI at four crossing corners, every row met (doc/crossings.rst), and the offset bench with 30 samples at ff_hot gives mean plus three sigma of 2.21 mV (doc/offset_spread.rst).
 
 ![Drawn core: awasub_sampler (left) and awasub_oos_amp (right), made by scripts/layout_png.py from build/gds](doc/awasub_core_layout.png)
 
-The whole `.ci/run` of that run took 32.1 minutes on eight cores with nothing else running, the awasub.toml sign-off 31.4 minutes of it. Wall time of each bench in that run, the longest of its runs, with up to eight runs side by side: whole 26.4 min, whole40 16.6 min, offset 2.7 min a sample (30 samples), clkgen 3.1 min, noise 67 s, latch 21 s a sample, cal 10 s, dac, s11, amp and track under 10 s. The whole benches are the critical path: they start first, while whole40 waits for the 30 offset samples, because signoff runs the benches in the order of the rows.
+Four planted faults are caught, each a patch that signoff applies to a copy: bias_diode_length (the bias diode drawn at half the length of the sinks that copy it, caught by amplifier_gain), dac_unit_length (the DAC units drawn at twice their length, caught by dac_span), cal_comp_sense (the search logic's comparator sense swapped, caught by logic_bench) in awasub.toml, and pair_gate_via (a via left out of the input pair's gate strap, caught by LVS) in core.toml.
 
-The parts not built yet (the model, the logic bench, the reset test, the flow and their faults) are in `signoff/pending`, which CI prints.
+`signoff/pending` is empty. CI prints it all the same.
 
 ## Use
 

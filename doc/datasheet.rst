@@ -38,7 +38,7 @@ take it. The trim DAC steers its current into the amplifier load in hold
 only, so it is not stored with the offset.
 
 The held tone is the input folded into the first Nyquist zone,
-f_IF = |f_in - n f_clk|. The output is inverted against the input, which
+f_IF = abs(f_in - n f_clk). The output is inverted against the input, which
 a receiver that works on the complex baseband does not notice.
 
 Pins
@@ -159,8 +159,9 @@ Performance
 Every row of the specification and every block row of the design is
 listed below at the three corners. The figures come from one sign-off
 run, ``signoff run signoff/awasub.toml`` on commit ad1c1ad (2026-12-21),
-which ended SIGNOFF PASS. In that run the 40 MHz bench fitted 64 cycles,
-and it fits 32 since. The drawn core's own rows (track bandwidth on the
+which ended SIGNOFF PASS. In that run the 40 MHz bench fitted 64 cycles.
+It fits 32 since, and the fresh-clone CI run of commit 9ac9b8a gave
+11.77, 12.33 and 10.71 dB with them, within 0.001 dB of the table. The drawn core's own rows (track bandwidth on the
 drawn sampler, amplifier gain on the drawn amplifier) and its DRC and LVS
 are judged in signoff/core.toml, with the same figures. "transistors, core
 extracted" means the whole circuit at transistor level with the sampler
@@ -264,10 +265,11 @@ Comparison with the published sampler
 
 The article "A Low-Power, CMOS Subharmonic Sampler for a Direct
 Digitization GPS Receiver" describes the sampler that awasub follows, in
-0.6 um CMOS. Its Table 1 (summary of results) gives the figures below.
-Its noise figure is a post-layout simulation, and its gain is the
-conversion loss corrected for the output buffer, the single-ended
-measurement and the clock's duty cycle (section "Measurement results").
+0.6 um CMOS. Its Table 1 is titled a summary of simulated results, but
+its gain and IIP3 are the measured figures of the section "Measurement
+results", where the gain is the measured conversion loss corrected for
+the output buffer, the single-ended measurement and the clock's duty
+cycle. Its noise figure is a post-layout simulation.
 
 .. list-table::
    :header-rows: 1

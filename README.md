@@ -40,7 +40,7 @@ The sampling network and the OOS amplifier are drawn (Magic scripts in layout/, 
 | Supply power, bias input included (supply_power) | at most 0.9 mW at tt | whole | 0.376 mW | 0.450 mW (ff_hot) | 0.378 mW | 0.378 mW (tt) |
 | Amplifier gain in hold (amplifier_gain) | at least 12 dB | amp | 15.00 dB | 13.97 dB (ff_hot) | 15.03 dB | 13.99 dB (ff_hot) |
 | DAC span at the amplifier input (dac_span) | at least 15 mV | dac | 23.8 mV | 19.1 mV (ss_cold) | 23.8 mV | 19.1 mV (ss_cold) |
-| Conversion gain at a 40 MHz clock (stretch) (conversion_gain_40mhz), 64 fitted cycles in that run, 32 since | at least 0 dB | whole40 | not run | not run | 11.77 dB | 10.71 dB (ff_hot) |
+| Conversion gain at a 40 MHz clock (stretch) (conversion_gain_40mhz), 64 fitted cycles in that run, 32 in CI | at least 0 dB | whole40 | not run | not run | 11.77 dB | 10.71 dB (ff_hot) |
 | Amplifier input capacitance with Miller (amplifier_input_capacitance) | at most 100 fF | amp | 92.1 fF | 93.3 fF (ss_cold) | 86.4 fF | 88.1 fF (ss_cold) |
 | Input pair source-drain voltage in hold (pair_headroom) | at least 0.15 V | amp | 0.458 V | 0.346 V (ff_hot) | 0.457 V | 0.344 V (ff_hot) |
 | Trim move at the end of the search (dac_centre_step) | 0.3 to 0.7 LSB | dac | 0.54 LSB | 0.53 to 0.55 LSB | 0.54 LSB | 0.53 to 0.55 LSB |
@@ -82,6 +82,8 @@ The drawn core rows are also judged on their own in signoff/core.toml: track_ban
 Four planted faults are caught, each a patch that signoff applies to a copy: bias_diode_length (the bias diode drawn at half the length of the sinks that copy it, caught by amplifier_gain), dac_unit_length (the DAC units drawn at twice their length, caught by dac_span), cal_comp_sense (the search logic's comparator sense swapped, caught by logic_bench) in awasub.toml, and pair_gate_via (a via left out of the input pair's gate strap, caught by LVS) in core.toml.
 
 `signoff/pending` is empty. CI prints it all the same.
+
+The whole `.ci/run` on a fresh clone of commit 9ac9b8a, with an empty HOME and nothing else running, ended "5 passed, 0 failed" in 31.9 minutes on eight cores, both configurations SIGNOFF PASS (2026-12-21). Its figures are the same as those in the tables, and its 40 MHz bench, with 32 fitted cycles, gave 11.77, 12.33 and 10.71 dB. The longest run of each bench in it, with up to eight runs side by side: whole 26.8 min, whole40 7.9 min, model 7.6 min, offset 3.0 min a sample (30 samples), clkgen 2.4 min, flow 2.0 min, logic 1.4 min, noise 1.1 min, and under 15 s for latch, cal, dac, amp, s11 and track. The whole benches are the critical path.
 
 ## Use
 

@@ -1,5 +1,5 @@
-// Typical corner figures of the model bench (signoff sim signoff/awasub.toml model --corner tt, 2026-12-21),
-// the defaults of the model and of its testbenches
+// Typical corner figures of the model bench, as it printed them in the sign-off run of awasub.toml on
+// commit ad1c1ad (2026-12-21), the defaults of the model and of its testbenches
 
 `define AWASUB_TRACK_DC   1.0
 `define AWASUB_TRACK_POLE 7.738e9

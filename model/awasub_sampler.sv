@@ -8,7 +8,7 @@
 `include "awasub_figures.svh"
 
 module awasub_sampler #(
-    parameter real FCLK        = 20e6,               // Hz, sets only the sequence that the testbench drives
+    parameter real FCLK        = 20e6,               // Hz, the clock the testbench drives; the fold follows it
     parameter real F_IN        = 1575.42e6,          // Hz
     parameter real TRACK_DC    = `AWASUB_TRACK_DC,   // track: pins to Cs at 10 MHz
     parameter real TRACK_POLE  = `AWASUB_TRACK_POLE, // track: one pole through |H| at 1575.42 MHz, Hz

@@ -32,14 +32,14 @@ XRBP rst_b rst vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 * and gmin stepping for any static clock.
 XL1N late1 clkb vss vss sg13_lv_nmos w=0.3u l=0.13u            ; minimum, the copy drives only the next gate
 XL1P late1 clkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u            ; the pair of the other small gates here
-XL2N late2 late1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XL2P late2 late1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XL3N late3 late2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XL3P late3 late2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XL4N late4 late3 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XL4P late4 late3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XL2N late2 late1 vss vss sg13_lv_nmos w=0.3u l=0.13u            ; minimum, one gate of load
+XL2P late2 late1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u            ; as XL1P
+XL3N late3 late2 vss vss sg13_lv_nmos w=0.3u l=0.13u            ; minimum, one gate of load
+XL3P late3 late2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u            ; as XL1P
+XL4N late4 late3 vss vss sg13_lv_nmos w=0.3u l=0.13u            ; minimum, one gate of load
+XL4P late4 late3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u            ; as XL1P
 XL5N rst_late late4 vss vss sg13_lv_nmos w=0.3u l=0.13u     ; drives only XNHB and XPHB
-XL5P rst_late late4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XL5P rst_late late4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u            ; as XL1P
 
 * hold NOR, falls with clk and rises once the rst copy is low
 * XPHB is long and narrow. Its slow pull-up sets the hold gap, sized for ff_hot.

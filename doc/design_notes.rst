@@ -180,3 +180,12 @@ the 0.12 V that -10 dBm puts on it. The gain rows and the offset budget
 were set first, and degeneration would cost gain that the ff_hot corner
 does not have, so the stretch row is left missed (datasheet, section
 Linearity).
+
+A nan taken as a number in the datasheet table
+----------------------------------------------
+
+The datasheet's row table took a value of nan in values.csv as a number,
+because Tcl's string is double accepts nan and inf. A failed sample would
+then have dropped out of a corner's worst figure without a word. The unit
+test input-2.3 showed it. The table now refuses any value that is not a
+plain decimal number, as the sine fit already did.

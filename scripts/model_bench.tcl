@@ -50,7 +50,7 @@ proc main {} {
     set held_fit [sinefit::fit [sinefit::read_samples [file join $folder reference held.txt]] $model::f_if]
     set pins_fit [sinefit::fit [sinefit::read_samples [file join $folder reference pins.txt]] $model::f_if]
     set pins_amplitude [dict get $pins_fit amplitude]
-    set reference_gain_db [expr {20.0 * log10([dict get $held_fit amplitude] / $pins_amplitude)}]
+    set reference_gain_db [sinefit::gain_db $held_fit $pins_fit]
 
     # the model at the reference's stimulus and samples, then at -10 dBm for HD3
     set parameters [dict create TRACK_DC $track_dc TRACK_POLE $track_pole K_SHARE $k_share A1 $a1 A3 $a3 \

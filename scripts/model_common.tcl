@@ -216,7 +216,7 @@ proc model::run_gain {binary folder amplitude first count {frequency {}}} {
     set held_fit [sinefit::fit $held $frequency]
     set pins_fit [sinefit::fit $pins $frequency]
     return [dict create \
-        gain_db [expr {20.0 * log10([dict get $held_fit amplitude] / [dict get $pins_fit amplitude])}] \
+        gain_db [sinefit::gain_db $held_fit $pins_fit] \
         sndr_db [dict get $held_fit sndr_db]]
 }
 

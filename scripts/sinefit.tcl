@@ -3,7 +3,7 @@
 package require math::linearalgebra
 
 namespace eval sinefit {
-    namespace export read_samples fit
+    namespace export read_samples fit gain_db
     variable minimum_samples 8
     variable singular_ratio 1e-4
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -112,6 +112,16 @@ proc sinefit::fit {pairs frequency} {
 
     return [dict create amplitude $amplitude phase $phase offset $c \
         residual_rms $residual_rms sndr_db $sndr_db]
+}
+
+# Gain in dB from the fits of a held tone and of the tone at the pins. Below 1 uV the pins
+# carry no tone, usually a source left at zero in the deck.
+proc sinefit::gain_db {held_fit pins_fit} {
+    set pins [dict get $pins_fit amplitude]
+    if {![string is double -strict $pins] || !($pins > 1e-6 && $pins < 1e300)} {
+        error [format "input amplitude is %s V, no tone" $pins]
+    }
+    return [expr {20.0 * log10([dict get $held_fit amplitude] / $pins)}]
 }
 
 # Command line: tclsh scripts/sinefit.tcl FILE FREQ_HZ

@@ -26,15 +26,14 @@ proc whole_post {arguments} {
         set fit($name) $result
     }
 
-    # Below 1 uV the pins carry no tone, usually a source left at zero in the deck
+    if {[catch {sinefit::gain_db $fit(held) $fit(pins)} gain]} {
+        error "$path(pins): $gain at $frequency Hz"
+    }
     set pins_amplitude [dict get $fit(pins) amplitude]
     set held_amplitude [dict get $fit(held) amplitude]
-    if {!([finite $pins_amplitude] && $pins_amplitude > 1e-6)} {
-        error [format "%s: input amplitude is %.3g V, no tone at %s Hz" $path(pins) $pins_amplitude $frequency]
-    }
 
     set figures [dict create \
-        gain_db [expr {20.0 * log10($held_amplitude / $pins_amplitude)}] \
+        gain_db $gain \
         sndr_db [dict get $fit(held) sndr_db] \
         pins_amplitude_mv [expr {1e3 * $pins_amplitude}] \
         held_amplitude_mv [expr {1e3 * $held_amplitude}]]

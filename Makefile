@@ -30,10 +30,11 @@ test:
 	tclsh tests/run.tcl
 
 # one bench at one corner, e.g. make bench BENCH=amp CORNER=ss_cold
-bench: cosim
+# Benches simulate the extracted leaves, so the layouts are built first.
+bench: cosim layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-whole: cosim
+whole: cosim layout
 	signoff sim $(CONFIG) whole --corner $(CORNER)
 
 ci:
@@ -46,11 +47,15 @@ LAYOUT_CELLS := awasub_sampler awasub_oos_amp
 .PHONY: layout
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl
+# Magic writes no fill-exclusion layers, so each script lists its boxes in CELL.nofill and
+# scripts/nofill.py adds them to the GDS.
+build/gds/%.gds: layout/%.tcl scripts/nofill.py
 	mkdir -p build/gds
-	rm -f $@
+	rm -f $@ build/gds/$*.nofill
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
 	test -f $@ || { tail -n 20 build/gds/$*.log; exit 1; }
+	test -f build/gds/$*.nofill || { echo "$<: no fill-exclusion boxes written"; rm -f $@; exit 1; }
+	$(PYTHON_EXE) scripts/nofill.py $@ build/gds/$*.nofill || { rm -f $@; exit 1; }
 
 # the short benches at the crossing corners, outside CI; benches/crossings.toml holds the corners
 .PHONY: crossings

@@ -50,13 +50,16 @@ module awasub_sampler_tb;
     if (held_file == 0 || pins_file == 0) $fatal(1, "cannot write %s or %s", held_name, pins_name);
 
     // the sample of cycle n is taken at (n + 0.5) periods and read 1 ns before the hold ends
+    // pins is read 1 ps after the edge, because at the edge itself the model may not have updated it yet
     #(first * PERIOD);
     for (int n = 0; n < count; n++) begin
-      #(PERIOD / 2.0);
-      $fwrite(pins_file, "%.12e %.12e\n", $realtime * 1e-9, pins);
-      #(PERIOD / 2.0 - 1.0);
-      $fwrite(held_file, "%.12e %.12e\n", $realtime * 1e-9, held);
-      #1.0;
+      real t_edge;
+      @(negedge clk);
+      t_edge = $realtime;
+      #0.001;
+      $fwrite(pins_file, "%.12e %.12e\n", t_edge / 1e9, pins);
+      #(PERIOD / 2.0 - 1.001);
+      $fwrite(held_file, "%.12e %.12e\n", $realtime / 1e9, held);
     end
     $fclose(held_file);
     $fclose(pins_file);

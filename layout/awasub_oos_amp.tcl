@@ -372,5 +372,11 @@ pin outn  m6  10.0 113.5
 pin vdd   m2  1.4 29.445
 pin vss   m3 -21.5 58.0
 
+# fill exclusion, written for scripts/nofill.py
+# The switches, the pair, the loads and both capacitor arrays fill the whole leaf, so one box covers it
+set nofill [open awasub_oos_amp.nofill w]
+puts $nofill "-22.6 0.0 22.6 120.0"
+close $nofill
+
 gds write awasub_oos_amp
 quit -noprompt

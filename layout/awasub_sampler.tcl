@@ -207,5 +207,11 @@ select top cell
 drc on
 drc catchup
 drc count total
+# fill exclusion, written for scripts/nofill.py
+# The switch row, cs and the sp and sn routes fill the whole leaf, so one box covers it
+set nofill [open awasub_sampler.nofill w]
+puts $nofill "-23.0 -11.0 23.0 25.5"
+close $nofill
+
 gds write awasub_sampler
 quit -noprompt

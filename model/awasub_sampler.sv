@@ -73,7 +73,7 @@ module awasub_sampler #(
   // sampling at trk fall
   always @(negedge clk) begin
     real t_n;
-    t_n  = $realtime * 1e-9;
+    t_n  = $realtime / 1e9;
     pins = rf_amplitude * $cos(2.0 * PI * F_IN * t_n);
     if (JITTER_RMS > 0.0) t_n = t_n + JITTER_RMS * gaussian();
     v_cs = TRACK_GAIN * rf_amplitude * $cos(2.0 * PI * F_IN * (t_n - TRACK_DELAY));

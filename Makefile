@@ -48,14 +48,15 @@ LAYOUT_CELLS := awasub_sampler awasub_oos_amp
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 # Magic writes no fill-exclusion layers, so each script lists its boxes in CELL.nofill and
-# scripts/nofill.py adds them to the GDS.
+# scripts/nofill.py writes build/gds/chip/CELL.gds with them added. Signoff extracts the GDS
+# without them, because Magic reads them back as obstructions that capture the wiring capacitance.
 build/gds/%.gds: layout/%.tcl scripts/nofill.py
-	mkdir -p build/gds
-	rm -f $@ build/gds/$*.nofill
+	mkdir -p build/gds/chip
+	rm -f $@ build/gds/chip/$*.gds build/gds/$*.nofill
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
 	test -f $@ || { tail -n 20 build/gds/$*.log; exit 1; }
 	test -f build/gds/$*.nofill || { echo "$<: no fill-exclusion boxes written"; rm -f $@; exit 1; }
-	$(PYTHON_EXE) scripts/nofill.py $@ build/gds/$*.nofill || { rm -f $@; exit 1; }
+	$(PYTHON_EXE) scripts/nofill.py $@ build/gds/$*.nofill build/gds/chip/$*.gds || { rm -f $@; exit 1; }
 
 # the short benches at the crossing corners, outside CI; benches/crossings.toml holds the corners
 .PHONY: crossings

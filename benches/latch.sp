@@ -2,7 +2,9 @@ awasub latch: decision time, held result, kickback and offset
 .include benches/fixtures.inc
 .include cells/awasub_latch.sp
 
-.param vcm=0.3 vdiff=1m coarse_start=-8m coarse_step=1m fine_step=0.25m
+* comparator_cm, the input common mode, comes from scripts/held_cm_bench.tcl, which takes it from
+* the circuit late in hold
+.param vdiff=1m coarse_start=-8m coarse_step=1m fine_step=0.25m
 .csparam coarse_start=coarse_start coarse_step=coarse_step fine_step=fine_step
 
 Vdd vdd 0 {vdd}
@@ -21,8 +23,8 @@ Vstair_delay stair_delay 0 130
 Bphase phase 0 v = (time - v(stair_delay)*1n)/50n
 Bdiff diff 0 v = v(phase) < 0 ? v(pattern) : v(stair_start)
 + + v(stair_step)*(floor(v(phase)) - 1 + min(1, 50*(v(phase) - floor(v(phase)))))
-Bsrcp srcp 0 v = {vcm} + v(diff)/2
-Bsrcn srcn 0 v = {vcm} - v(diff)/2
+Bsrcp srcp 0 v = {comparator_cm} + v(diff)/2
+Bsrcn srcn 0 v = {comparator_cm} - v(diff)/2
 
 * amplifier source resistance, hold capacitor, ADC sampler and wire
 XRsp srcp inp vss rppd w=1u l=19.2u b=0

@@ -1,6 +1,6 @@
-* Shared body of the whole-circuit benches. The including deck sets fclk, fif,
+* Shared body of the whole-circuit benches. The including deck sets fclk, fif, the RF start cycle,
+* the fit start cycle and count, and the transient's step ceiling.
 .include benches/fixtures.inc
-* the fit start cycle and the RF start cycle.
 .include cells/awasub_top.sp
 .model awasub_cal_logic d_cosim simulation="$ROOT/build/cosim/awasub_cal_cosim.so" delay=20p
 .csparam fclk = {fclk}
@@ -8,6 +8,7 @@
 .csparam rf_cycle = {rf_cycle}
 .csparam fit_cycle = {fit_cycle}
 .csparam fit_count = {fit_count}
+.csparam max_step = {max_step}
 
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
@@ -36,7 +37,7 @@ let period = 1 / const.fclk
 let t_rf = const.rf_cycle * period
 let t_fit = const.fit_cycle * period
 let t_stop = (const.fit_cycle + const.fit_count) * period
-tran 10p $&t_stop 0 25p
+tran 10p $&t_stop 0 $&const.max_step
 
 let vsupply = v(vdd)[0]
 let half = vsupply / 2

@@ -10,6 +10,27 @@ proc require_env {name} {
     return $::env($name)
 }
 
+# k from Cs to the amplifier input, alpha from the amplifier output to the ADC input, and the
+# amplifier's gain in the circuit, each as the slope over the hold steps of one run
+proc hold_step_fits {path} {
+    set steps [model::read_columns $path 6]
+    if {[llength $steps] < 4} {
+        error "$path: too few hold steps"
+    }
+    set cs {}
+    set g {}
+    set ap_step {}
+    set adc_step {}
+    foreach row $steps {
+        lassign $row cs_value g_value ap_hold ap_track adc_hold adc_track
+        lappend cs $cs_value
+        lappend g $g_value
+        lappend ap_step [expr {$ap_hold - $ap_track}]
+        lappend adc_step [expr {$adc_hold - $adc_track}]
+    }
+    return [list [model::line_fit $cs $g] [model::line_fit $ap_step $adc_step] [model::line_fit $g $ap_step]]
+}
+
 proc main {} {
     set root [pwd]
     set folder [require_env SIGNOFF_DIR]
@@ -25,27 +46,14 @@ proc main {} {
     set track_pole [expr {$model::f_in / sqrt(($track_dc / $track_in) ** 2 - 1.0)}]
     lassign [model::cubic_fit [file join $folder amp amp_sweep.txt] 0.12] a1 a3
     set trim_step [expr {1e-3 * [model::figure $dac trim_step_mv]}]
+    model::simulate $folder steps benches/model_steps.sp $header $netlist
 
-    # transistor reference, with k and alpha from its own hold steps
+    # k and alpha from DC hold steps of their own
+    lassign [hold_step_fits [file join $folder steps step.txt]] k_share alpha a1_in_circuit
+
+    # transistor reference, and its own hold steps as a check beside them
     set reference [model::simulate $folder reference benches/model_reference.sp $header $netlist]
-    set steps [model::read_columns [file join $folder reference step.txt] 6]
-    foreach column {cs g ap_hold ap_track adc_hold adc_track} {
-        set $column {}
-    }
-    foreach row $steps {
-        foreach column {cs g ap_hold ap_track adc_hold adc_track} value $row {
-            lappend $column $value
-        }
-    }
-    set ap_step {}
-    set adc_step {}
-    foreach hold $ap_hold before $ap_track out_hold $adc_hold out_before $adc_track {
-        lappend ap_step [expr {$hold - $before}]
-        lappend adc_step [expr {$out_hold - $out_before}]
-    }
-    set k_share [model::line_fit $cs $g]
-    set alpha [model::line_fit $ap_step $adc_step]
-    set a1_in_circuit [model::line_fit $g $ap_step]
+    lassign [hold_step_fits [file join $folder reference step.txt]] reference_k_share reference_alpha
 
     set held_fit [sinefit::fit [sinefit::read_samples [file join $folder reference held.txt]] $model::f_if]
     set pins_fit [sinefit::fit [sinefit::read_samples [file join $folder reference pins.txt]] $model::f_if]
@@ -73,6 +81,8 @@ proc main {} {
         a1_in_circuit $a1_in_circuit \
         a3 $a3 \
         alpha $alpha \
+        reference_k_share $reference_k_share \
+        reference_alpha $reference_alpha \
         trim_step_mv [expr {1e3 * $trim_step}]]
     dict for {name value} $figures {
         if {![model::finite $value]} {

@@ -108,10 +108,14 @@ proc model::read_columns {path count} {
 }
 
 # A deck as signoff would run it: leaf cells come from its netlist, so their .include lines are
-# dropped, and every other include is inlined so that the run needs no search path.
-proc model::deck_body {path {title 1}} {
+# dropped, and every other include is inlined so that the run needs no search path. DROPPED names
+# the cells that the netlist supplies, by default every leaf.
+proc model::deck_body {path {title 1} {dropped {}}} {
     variable root
     variable leaves
+    if {[llength $dropped] == 0} {
+        set dropped $leaves
+    }
     set body {}
     set lines [split [read_file [file join $root $path]] \n]
     if {$title} {
@@ -119,10 +123,10 @@ proc model::deck_body {path {title 1}} {
     }
     foreach line $lines {
         if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> included]} {
-            if {[file rootname [file tail $included]] in $leaves} {
+            if {[file rootname [file tail $included]] in $dropped} {
                 continue
             }
-            append body "* from $included\n" [deck_body $included 0]
+            append body "* from $included\n" [deck_body $included 0 $dropped]
         } elseif {[regexp -nocase {^\s*\.end\s*$} $line]} {
             continue
         } else {
@@ -132,8 +136,21 @@ proc model::deck_body {path {title 1}} {
     return $body
 }
 
-# One ngspice run in its own folder, returning the "name = value" figures that it printed
-proc model::simulate {folder name deck header netlist} {
+# Names of the subcircuits that a netlist defines
+proc model::supplied_cells {netlist} {
+    set cells {}
+    foreach {line name} [regexp -all -line -inline -nocase {^\s*\.subckt\s+(\S+)} [read_file $netlist]] {
+        lappend cells $name
+    }
+    if {[llength $cells] == 0} {
+        error "$netlist: no subcircuits"
+    }
+    return $cells
+}
+
+# One ngspice run in its own folder, returning the "name = value" figures that it printed.
+# EXTRA is deck text placed after the netlists, such as a .param line.
+proc model::simulate {folder name deck header netlist {extra ""}} {
     variable root
     set run [file join $folder $name]
     file delete -force $run
@@ -149,7 +166,7 @@ proc model::simulate {folder name deck header netlist} {
     set stdcells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
     set text "* $name for the model bench, from $deck\n"
     append text ".include $header\n.include $netlist\n.include $stdcells\n"
-    append text [deck_body $deck] ".end\n"
+    append text $extra [deck_body $deck 1 [supplied_cells $netlist]] ".end\n"
     write_file [file join $run run.sp] $text
 
     set status [catch {exec sh -c "cd '$run' && ngspice -b run.sp > run.log 2>&1"} message]

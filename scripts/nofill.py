@@ -1,9 +1,11 @@
-"""Adds the kit's fill-exclusion layers to a leaf's GDS.
+"""Writes a copy of a leaf's GDS with the kit's fill-exclusion layers added.
 
-Usage: $PYTHON_EXE scripts/nofill.py CELL.gds CELL.nofill
+Usage: $PYTHON_EXE scripts/nofill.py CELL.gds CELL.nofill OUT.gds
 
 CELL.nofill is written by the leaf's Magic script, one box a line as x1 y1 x2 y2 in um. Each box
 is drawn on every metal nofill layer in the top cell, because Magic's GDS output has no such layers.
+The copy is the view for the chip. The GDS without them is the one that is extracted: Magic reads
+the nofill layers as obstruction layers, which take most of the wiring capacitance to themselves.
 """
 
 import sys
@@ -38,9 +40,9 @@ def read_boxes(path):
 
 
 def main():
-    if len(sys.argv) != 3:
+    if len(sys.argv) != 4:
         raise SystemExit(__doc__.strip())
-    gds, listing = sys.argv[1:]
+    gds, listing, output = sys.argv[1:]
     boxes = read_boxes(listing)
 
     layout = db.Layout()
@@ -50,8 +52,8 @@ def main():
         shapes = top.shapes(layout.layer(number, 23))
         for box in boxes:
             shapes.insert(box)
-    layout.write(gds)
-    print(f"{gds}: {len(boxes)} nofill boxes on {len(NOFILL_LAYERS)} layers")
+    layout.write(output)
+    print(f"{output}: {len(boxes)} nofill boxes on {len(NOFILL_LAYERS)} layers")
 
 
 if __name__ == "__main__":

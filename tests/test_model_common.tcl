@@ -59,12 +59,12 @@ proc held_tones {fundamental third} {
 }
 
 # deck_body reads relative to model::root, so we point it at the scratch folder
-proc deck_lines {path} {
+proc deck_lines {path {dropped {}}} {
     global scratch
     set saved $model::root
     set model::root $scratch
     try {
-        set body [model::deck_body $path]
+        set body [model::deck_body $path 1 $dropped]
     } finally {
         set model::root $saved
     }
@@ -222,6 +222,27 @@ test deck-2.1 {missing include} -body {
 test deck-2.2 {missing deck} -body {
     deck_lines benches/absent.sp
 } -returnCodes error -match glob -result {*benches/absent.sp: file not found}
+
+test deck-1.3 {only the cells named are dropped, so the amplifier is read and, absent, fails} -body {
+    lrange [deck_lines benches/deck.sp {awasub_latch}] 0 3
+} -returnCodes error -match glob -result {*cells/awasub_oos_amp.sp: file not found}
+
+write_scratch cells.spice [join {
+    {* two cells}
+    {.subckt awasub_latch inp inn strobe comp vdd vss}
+    {.ends awasub_latch}
+    {.SUBCKT awasub_bias ibias pbias vcm vref2 vdd vss}
+    {.ends}
+} \n]\n
+write_scratch empty.spice "* no cells\n"
+
+test supplied-1.1 {every subcircuit of a netlist, in either case} -body {
+    model::supplied_cells [file join $scratch cells.spice]
+} -result {awasub_latch awasub_bias}
+
+test supplied-2.1 {a netlist with no subcircuit fails} -body {
+    model::supplied_cells [file join $scratch empty.spice]
+} -returnCodes error -match glob -result {*no subcircuits}
 
 # HD3
 

@@ -84,8 +84,4 @@ XMDUH sh dac_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1             ; dump in
 XMONH sh dac_en mh vss sg13_lv_nmos w=0.5u l=0.13u ng=1                ; series switch in hold, 0.5 um like the dump so the source sees one load in both phases
 XMPH mh cal_en_b ap vss sg13_lv_nmos w=0.5u l=0.13u ng=1               ; steers the half unit to ap, 0.5 um wide, the least gate charge on ap that passes it in triode
 XMNH mh cal_en an vss sg13_lv_nmos w=0.5u l=0.13u ng=1                 ; steers the half unit to an, the same size as its ap twin so both sides see one switch charge
-
-* wire loads
-XCWA ap vss cparasitic c=5f
-XCWN an vss cparasitic c=5f
 .ends awasub_trim_dac

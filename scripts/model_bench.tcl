@@ -66,6 +66,8 @@ proc main {} {
     set binary [model::build [file join $folder model] $parameters]
     set model_gain [model::run_gain $binary [file join $folder model] $pins_amplitude 4 20]
     set model_gain_db [dict get $model_gain gain_db]
+    # -10 dBm and the reference's -30 dBm are both available from the 100 ohm source, so the pins
+    # carry ten times the amplitude that the reference measured there
     set hd3_dbc [model::run_hd3 $binary [file join $folder model] [expr {10.0 * $pins_amplitude}]]
 
     set figures [dict create \
@@ -74,6 +76,7 @@ proc main {} {
         model_gain_db $model_gain_db \
         reference_gain_db $reference_gain_db \
         reference_sndr_db [dict get $held_fit sndr_db] \
+        reference_pins_mv [expr {1e3 * $pins_amplitude}] \
         track_in_db [model::figure $track track_in_db] \
         track_pole_ghz [expr {$track_pole / 1e9}] \
         k_share $k_share \

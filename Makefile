@@ -40,9 +40,9 @@ whole: cosim layout
 ci:
 	.ci/run
 
-# drawn core: one Magic script a leaf, run in build/gds so that Magic's scratch files stay there
+# drawn leaves: one Magic script a leaf, run in build/gds so that Magic's scratch files stay there
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := awasub_sampler awasub_oos_amp
+LAYOUT_CELLS := awasub_sampler awasub_oos_amp awasub_trim_dac
 
 .PHONY: layout
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
@@ -74,6 +74,7 @@ layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/awasub_sampler.gds doc/awasub_sampler_layout.png
 	$(PYTHON_EXE) scripts/layout_png.py --width 480 build/gds/awasub_oos_amp.gds doc/awasub_oos_amp_layout.png
 	$(PYTHON_EXE) scripts/layout_png.py --width 1400 build/gds/awasub_sampler.gds:270 build/gds/awasub_oos_amp.gds:270 doc/awasub_core_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/awasub_trim_dac.gds doc/awasub_trim_dac_layout.png
 
 # real-number model records at the typical corner's figures, outside CI; doc/model_records.rst holds them
 .PHONY: model-records

@@ -28,7 +28,7 @@ save v(xref.xcore.sp) v(xref.xcore.sn) v(xref.xcore.xamp.gp) v(xref.xcore.xamp.g
 let period = 1 / const.fclk
 let t_fit = const.fit_cycle * period
 let t_stop = (const.fit_cycle + const.fit_count) * period
-tran 10p $&t_stop 0 25p
+tran 10p $&t_stop 0 50p
 
 * Cs is read between trk falling and hld rising, once the switch is off and before the charge is shared
 let half = v(vdd)[0] / 2

@@ -5,6 +5,7 @@
 .include cells/awasub_trim_dac.sp
 .include cells/awasub_latch.sp
 .include cells/awasub_core.sp
+.include cells/awasub_wiring.sp
 .param fclk = 20e6
 .csparam fclk = {fclk}
 
@@ -16,6 +17,8 @@ Xbias ibias pbias vcm vref2 vdd 0 awasub_bias
 Xclock clk 0 awasub_clock_source fclk={fclk} delay={0.5/fclk}
 Vcal cal_en 0 0
 Xclkgen clk cal_en trk trk_b rst rst_b hld dac_en strobe vdd 0 awasub_clkgen
+Xclock_wiring trk trk_b rst rst_b hld dac_en strobe 0 awasub_clock_wiring
+Xblock_wiring ap an pbias vcm vref2 0 awasub_block_wiring
 
 * DC-coupled differential source at vcm, 50 ohm a side: +2 mV then -2 mV at the pins
 .param step = 4m

@@ -5,6 +5,7 @@
 .include cells/awasub_trim_dac.sp
 .include cells/awasub_latch.sp
 .include cells/awasub_core.sp
+.include cells/awasub_wiring.sp
 
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
@@ -14,6 +15,8 @@ Xbias ibias pbias vcm vref2 vdd 0 awasub_bias
 Xclock clk 0 awasub_clock_source
 Vcal cal_en 0 0
 Xclkgen clk cal_en trk trk_b rst rst_b hld dac_en strobe vdd 0 awasub_clkgen
+Xclock_wiring trk trk_b rst rst_b hld dac_en strobe 0 awasub_clock_wiring
+Xblock_wiring ap an pbias vcm vref2 0 awasub_block_wiring
 
 * differential port, 50 ohm a side, pad estimate
 Vsrcp srcp 0 dc 0 ac 0.5

@@ -5,6 +5,7 @@
 .include cells/awasub_core.sp
 .include cells/awasub_trim_dac.sp
 .include cells/awasub_latch.sp
+.include cells/awasub_wiring.sp
 
 .subckt awasub_analog rfp rfn clk ibias code4_l code3_l code2_l code1_l code0_l cal_en_l comp outp outn vdd vss
 Xbias ibias pbias vcm vref2 vdd vss awasub_bias
@@ -21,7 +22,9 @@ Xbuf1 code1 code1_l vdd vss sg13g2_buf_1
 Xbuf0 code0 code0_l vdd vss sg13g2_buf_1
 Xbufen cal_en cal_en_l vdd vss sg13g2_buf_1
 
-* wire loads
+* wiring between the leaves
+Xclock_wiring trk trk_b rst rst_b hld dac_en strobe vss awasub_clock_wiring
+Xblock_wiring ap an pbias vcm vref2 vss awasub_block_wiring
 XCW4 code4 vss cparasitic c=5f
 XCW3 code3 vss cparasitic c=5f
 XCW2 code2 vss cparasitic c=5f

@@ -68,6 +68,21 @@ crossings: layout cosim
 offset-spread: layout cosim
 	signoff sim benches/offset_spread.toml offset --corner ff_hot -j 3 --out build/offset_spread
 
+# the comparator over input common modes of 0.30 to 0.45 V, 10 samples at each corner, outside CI
+.PHONY: latch-sweep
+latch-sweep: layout
+	signoff sim benches/latch_sweep.toml latch -j 4 --out build/latch_sweep
+
+# vcm settling at power-up against the input coupling capacitance, outside CI
+.PHONY: vcm-settle
+vcm-settle: layout
+	signoff sim benches/vcm_settle.toml vcm_settle -j 3 --out build/vcm_settle
+
+# the search with a tone on the pins, at several levels and phases at tt, outside CI
+.PHONY: tone-search
+tone-search: layout cosim
+	signoff sim benches/tone_search.toml tone_search -j 4 --out build/tone_search
+
 # layout pictures in doc/, from the built GDS
 .PHONY: layout-png
 layout-png: layout

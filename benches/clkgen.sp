@@ -2,7 +2,7 @@ awasub clkgen phase bench
 .include benches/fixtures.inc
 .include cells/awasub_clkgen.sp
 .include cells/awasub_latch.sp
-.param vdd=1.2
+.include cells/awasub_wiring.sp
 
 * supplies
 * The loads, the comparator and the cal_en buffer sit on vddl, so Vdd carries the clock generator current alone.
@@ -22,6 +22,9 @@ Vcal cal_src 0 PULSE(0 {vdd} 40n 100p 100p 1 2)
 XBCAL cal_en cal_src vddl vss sg13g2_buf_1
 
 XDUT clk cal_en trk trk_b rst rst_b hld dac_en strobe vdd vss awasub_clkgen
+
+* wiring from the clock generator to the other leaves, estimated
+Xclock_wiring trk trk_b rst rst_b hld dac_en strobe vss awasub_clock_wiring
 
 * track switches and dummies
 XM1 vcm trk vcm vss sg13_lv_nmos w=20u l=0.13u ng=10
@@ -56,9 +59,10 @@ XMS10 vdac dac_en vdac vddl sg13_lv_pmos w=0.5u l=0.13u
 XMS11 vdac dac_en vdac vddl sg13_lv_pmos w=0.5u l=0.13u
 XMS12 vdac dac_en vdac vddl sg13_lv_pmos w=0.5u l=0.13u
 
-* held amplifier output, 0.3 V common mode and +1 mV
-Vsrcp srcp 0 0.3005
-Vsrcn srcn 0 0.2995
+* held amplifier output, +1 mV about comparator_cm, which scripts/held_cm_bench.tcl takes from
+* the circuit late in hold
+Vsrcp srcp 0 {comparator_cm + 0.5m}
+Vsrcn srcn 0 {comparator_cm - 0.5m}
 
 * amplifier source resistance, output capacitor and ADC sampler
 XRsp srcp inp vss rppd w=1u l=19.2u b=0
@@ -84,7 +88,8 @@ XBcomp comp_buf comp vddl vss sg13g2_buf_1
 
 .control
 save v(vdd) v(trk) v(rst) v(hld) v(dac_en) v(strobe) v(comp) i(Vdd)
-tran 2p 106n
+* A 10 ps ceiling gives the gaps of a 2 ps one within 2 ps at ss_cold, in a quarter of the time.
+tran 2p 106n 0 10p
 
 let half = v(vdd)[0]/2
 let high = 0.9*v(vdd)[0]

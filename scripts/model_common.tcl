@@ -165,8 +165,12 @@ proc model::simulate {folder name deck header netlist {extra ""}} {
 
     set stdcells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
     set text "* $name for the model bench, from $deck\n"
+    set body [deck_body $deck 1 [supplied_cells $netlist]]
+    if {[regexp -line -nocase {^\s*\.param\s+vdd\s*=.*$} $body line]} {
+        error "$deck sets the supply itself (\"$line\"), which the corner sets"
+    }
     append text ".include $header\n.include $netlist\n.include $stdcells\n"
-    append text $extra [deck_body $deck 1 [supplied_cells $netlist]] ".end\n"
+    append text $extra $body ".end\n"
     write_file [file join $run run.sp] $text
 
     set status [catch {exec sh -c "cd '$run' && ngspice -b run.sp > run.log 2>&1"} message]

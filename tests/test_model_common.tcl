@@ -244,6 +244,19 @@ test supplied-2.1 {a netlist with no subcircuit fails} -body {
     model::supplied_cells [file join $scratch empty.spice]
 } -returnCodes error -match glob -result {*no subcircuits}
 
+write_scratch benches/sets_supply.sp "* test deck\n.param vdd=1.2\nVdd vdd 0 {vdd}\n.op\n.end\n"
+
+test simulate-2.1 {a deck that sets the supply itself is refused before ngspice runs} -body {
+    set saved $model::root
+    set model::root $scratch
+    try {
+        model::simulate [file join $scratch runs] supply benches/sets_supply.sp \
+            [file join $scratch empty.spice] [file join $scratch cells.spice]
+    } finally {
+        set model::root $saved
+    }
+} -returnCodes error -match glob -result {benches/sets_supply.sp sets the supply itself*}
+
 # HD3
 
 test hd3-1.1 {third harmonic at -30 dBc within 0.1 dB} -body {

@@ -214,23 +214,24 @@ set kickback_mv = "$&kickback_mv"
 set failed = "$&failed"
 set offset_found = "$&offset_found"
 
-* offset, fine: a second run repeats the last low coarse step as a warm-up, as every coarse step
-* had a strobe 50 ns before it, then tries the three fine steps up to the first high coarse step
+* offset, fine: a second run climbs in eight fine steps from one coarse step below the last low one
+* to the first high one. Repeating the last low step alone read high in one sample at ss_cold,
+* because a decision that close to the switching point follows the input of the strobe before it.
 if offset_found
-  let fine_start = coarse_start + (first_high - 1)*coarse_step
+  let fine_start = coarse_start + (first_high - 2)*coarse_step
   set fine_start = "$&fine_start"
   alter vstair_start dc = $&fine_start
   alter vstair_step dc = $&fine_step
   alter vstair_delay dc = -20
-  tran 5n 185n
+  tran 5n 385n
 
   let half = v(vdd)[0]/2
   let fine_start = $fine_start
   let failed = $failed
   let offset_found = 1
-  let fine_high = 4
+  let fine_high = 8
   let j = 0
-  while j lt 4
+  while j lt 8
     let t_read = 30n + j*50n
     let comp_level = -99
     meas tran comp_level find v(comp) at=$&t_read
@@ -239,11 +240,11 @@ if offset_found
       let failed = failed + 1
     end
     if comp_level gt half
-      if fine_high eq 4
+      if fine_high eq 8
         let fine_high = j
       end
     else
-      if fine_high lt 4
+      if fine_high lt 8
         let offset_found = 0
       end
     end

@@ -13,14 +13,14 @@ XPTB pt hld vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * track driver
 XTP1N trkn trk_int vss vss sg13_lv_nmos w=0.5u l=0.13u
-XTP1P trkn trk_int vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-XTQN trk trkn vss vss sg13_lv_nmos w=14u l=0.13u ng=4
+XTP1P trkn trk_int vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4            ; folded to fit the 2 um PMOS row
+XTQN trk trkn vss vss sg13_lv_nmos w=14u l=0.13u ng=8             ; folded to fit the 2 um NMOS row
 XTQP trk trkn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * trk_b, rst and rst_b
 * Each follows the one before, so rst never falls ahead of trk and the dummies switch after their switches.
-XTBN trk_b trk vss vss sg13_lv_nmos w=2u l=0.13u
-XTBP trk_b trk vdd vdd sg13_lv_pmos w=4u l=0.13u
+XTBN trk_b trk vss vss sg13_lv_nmos w=2u l=0.13u ng=2              ; two fingers, so its drain lines up with XTBP's
+XTBP trk_b trk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2              ; folded to fit the 2 um PMOS row
 XRN rst trk_b vss vss sg13_lv_nmos w=1u l=0.13u
 XRP rst trk_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 XRBN rst_b rst vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -73,13 +73,4 @@ XSPB strobe_n cal_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XSPC strobe_n rst_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XSIN strobe strobe_n vss vss sg13_lv_nmos w=1u l=0.13u
 XSIP strobe strobe_n vdd vdd sg13_lv_pmos w=2u l=0.13u
-
-* wire loads to the switches
-XCTRK trk vss cparasitic c=8f
-XCTRKB trk_b vss cparasitic c=5f
-XCRST rst vss cparasitic c=5f
-XCRSTB rst_b vss cparasitic c=3f
-XCHLD hld vss cparasitic c=5f
-XCDAC dac_en vss cparasitic c=5f
-XCSTB strobe vss cparasitic c=3f
 .ends awasub_clkgen

@@ -42,7 +42,7 @@ ci:
 
 # drawn leaves: one Magic script a leaf, run in build/gds so that Magic's scratch files stay there
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := awasub_sampler awasub_oos_amp awasub_trim_dac
+LAYOUT_CELLS := awasub_sampler awasub_oos_amp awasub_trim_dac awasub_clkgen
 
 .PHONY: layout
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
@@ -57,6 +57,17 @@ build/gds/%.gds: layout/%.tcl scripts/nofill.py
 	test -f $@ || { tail -n 20 build/gds/$*.log; exit 1; }
 	test -f build/gds/$*.nofill || { echo "$<: no fill-exclusion boxes written"; rm -f $@; exit 1; }
 	$(PYTHON_EXE) scripts/nofill.py $@ build/gds/$*.nofill build/gds/chip/$*.gds || { rm -f $@; exit 1; }
+
+# wiring capacitance of each drawn leaf's differential pairs, from the extraction that the benches
+# simulate; every pair must agree within 1 % or 0.1 fF
+.PHONY: balance
+balance: layout
+	signoff extract signoff/awasub.toml $(LAYOUT_CELLS) > build/extract.log 2>&1 || { cat build/extract.log; exit 1; }
+	status=0; \
+	tclsh scripts/pair_caps.tcl build/extracted/awasub_sampler.spice sp/sn rfp/rfn || status=1; \
+	tclsh scripts/pair_caps.tcl build/extracted/awasub_oos_amp.spice sp/sn gp/gn ap/an outp/outn || status=1; \
+	tclsh scripts/pair_caps.tcl build/extracted/awasub_trim_dac.spice ap/an || status=1; \
+	exit $$status
 
 # the short benches at the crossing corners, outside CI; benches/crossings.toml holds the corners
 .PHONY: crossings
@@ -90,6 +101,7 @@ layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py --width 480 build/gds/awasub_oos_amp.gds doc/awasub_oos_amp_layout.png
 	$(PYTHON_EXE) scripts/layout_png.py --width 1400 build/gds/awasub_sampler.gds:270 build/gds/awasub_oos_amp.gds:270 doc/awasub_core_layout.png
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/awasub_trim_dac.gds doc/awasub_trim_dac_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/awasub_clkgen.gds doc/awasub_clkgen_layout.png
 
 # real-number model records at the typical corner's figures, outside CI; doc/model_records.rst holds them
 .PHONY: model-records

@@ -49,7 +49,7 @@ XPHA hld_int clk ph vdd sg13_lv_pmos w=0.5u l=0.13u
 XPHB ph rst_late vdd vdd sg13_lv_pmos w=0.3u l=0.45u
 
 * hold delay
-* XH1P charges hld_ramp slowly and sets the latch window, about 1.7 times the comparator decision time at ss_cold
+* XH1P charges hld_ramp slowly and sets the latch window, about 1.8 times the comparator decision time at ss_cold
 * and more at the other corners. The ramp drives only the small XH2, so the drivers see sharp edges and draw little crossing current.
 XH1N hld_ramp hld_int vss vss sg13_lv_nmos w=0.5u l=0.13u
 XH1P hld_ramp hld_int vdd vdd sg13_lv_pmos w=0.15u l=2u

@@ -73,8 +73,11 @@ Extracted capacitance
 ---------------------
 
 The figures below are sums of the coupling capacitors in the netlists of
-``signoff extract signoff/core.toml``, for the sampler on 2026-12-20 and
-for the amplifier on 2026-12-21.
+``signoff extract signoff/core.toml``, for both leaves on 2026-12-21. The
+two nets of every differential pair must agree within 1 % or 0.1 fF,
+whichever is larger, as ``scripts/pair_caps.tcl`` prints them, for example
+``tclsh scripts/pair_caps.tcl build/extracted/awasub_oos_amp.spice gp/gn
+ap/an``.
 
 .. list-table::
    :header-rows: 1
@@ -83,19 +86,41 @@ for the amplifier on 2026-12-21.
      - Total
      - Largest parts
    * - sp, sn
-     - 28.0, 26.9 fF
-     - vss 12.8 and 11.9, each other 9.8, rfp or rfn 3.5
+     - 28.4, 28.3 fF
+     - vss 12.4 each, each other 10.7, rfp or rfn 3.5
+   * - rfp, rfn
+     - 9.6, 9.6 fF
+     - sp or sn 3.5, vss 1.9 and 2.1, trk 1.8 and 1.7, each other 1.3
    * - gp, gn
-     - 4.4, 4.0 fF
-     - vss 1.6 and 1.4, cs 1.1 and 1.0, ap or an 0.37
+     - 4.3, 4.3 fF
+     - vss 1.4 and 1.5, cs 1.1 and 1.0, each other 0.52, ap or an 0.39 and 0.36
    * - ap, an
-     - 47.2, 45.0 fF
-     - vss 23.4 and 22.6, outp or outn 9.5, each other 4.9, nbias 4.7 and 4.1
+     - 48.9, 48.9 fF
+     - vss 23.2 and 23.1, outp or outn 9.5, each other 7.3, nbias 4.6 each
    * - rst
      - 30.0 fF
      - vss 28.1, outp or outn 0.33, ap or an 0.25
 
-The 0.37 fF from gp to ap counts about six times through Miller. Most of
+Mirroring alone cannot balance these nets, because a common-centroid row
+is symmetric for each net rather than mirrored from one net to the other.
+Where the two rails of a pair share two tracks (the pair drains, the sink
+drains and the sampler's sp and sn buses), each rail takes one track on
+its own side and the other track beyond the axis, and one of them crosses
+the other on the next metal. Both sink rails run over all 16 nbias gates,
+and each sp and sn has one TopMetal2 bar on the outer edge of the Cs array
+and one on the inner edge of a row. These choices raise the coupling
+between the two nets of a pair (ap to an from 4.9 to 7.3 fF, sp to sn from
+9.8 to 10.7 fF), which adds the same to both totals.
+
+Some differences come from the devices, so the wiring makes up for them.
+gp has the outer fingers of the pair, next to the end dummies on cs, and
+must reach both sides of the axis. Its two straps are joined on Metal2
+right over the gn strap, and the gn strap reaches down over the well tap.
+In the sampler the M1 drops sit beside the dummy gate drops and the
+termination rings, so rfp takes the shorter drops and rfn's bus runs
+0.65 um further out than the mirror of rfp's.
+
+The 0.39 fF from gp to ap counts about six times through Miller. Most of
 it lies inside the pair, where each gate finger runs beside a drain. On
 the extracted amplifier the input capacitance with Miller reads 84 to
 88 fF at the three CI corners, below the schematic's 91 to 93 fF, because

@@ -176,31 +176,35 @@ via via1 -9.855 6.285
 via via1 -6.945 6.785
 via via1 -2.655 6.0
 via via1 -2.145 6.0
-rect m2 -9.985 6.14 -9.725 8.6
-rect m2 -7.075 6.64 -6.815 8.6
-rect m2 -2.785 5.855 -2.015 8.6
-rect m2 -9.985 8.3 1.89 8.6
+rect m2 -9.985 6.14 -9.725 7.9
+rect m2 -7.075 6.64 -6.815 7.9
+rect m2 -2.785 5.855 -2.015 7.9
+rect m2 -9.985 7.6 -1.35 7.9
 
 # gn from M6, M4 and M6D
 via via1 9.855 6.285
 via via1 6.945 6.785
 via via1 2.655 6.0
 via via1 2.145 6.0
-rect m2 9.725 6.14 9.985 7.9
-rect m2 6.815 6.64 7.075 7.9
-rect m2 2.015 5.855 2.785 7.9
-rect m2 0.45 7.6 9.985 7.9
+rect m2 9.725 6.14 9.985 8.6
+rect m2 6.815 6.64 7.075 8.6
+rect m2 2.015 5.855 2.785 8.6
+rect m2 -1.0 8.3 9.985 8.6
 
 # pair gates, gp on the outer fingers, gn on the inner ones
-rect m1 -2.16 10.295 -1.32 10.455
-rect m1 -1.0 10.295 1.0 10.455
-rect m1 1.32 10.295 2.16 10.455
-rect m1 -1.89 8.3 -1.59 10.455
-rect m1 1.59 8.3 1.89 10.455
-rect m1 0.45 7.6 0.75 10.455
-via via1 -1.74 8.445
-via via1 1.74 8.445
-via via1 0.6 7.745
+# The gp straps are joined on metal2 over the gn strap, where the bridge couples mostly to gn, and gn
+# lands on the far end of its strap, so the two rails come out about as long. The gn strap reaches
+# down over the well tap to match the coupling to cs that gp gets from the end dummies.
+rect m1 -2.16 10.065 -1.32 10.455
+rect m1 -1.0 9.55 1.0 10.455
+rect m1 1.32 10.065 2.16 10.455
+rect m1 -1.65 7.6 -1.35 10.065
+rect m1 -1.0 8.3 -0.7 9.55
+via via1 -1.5 7.745
+via via1 -0.85 8.445
+via via1 -1.74 10.245 h
+via via1 1.74 10.245 h
+rect m2 -1.905 10.095 1.905 10.395
 
 # end dummies tied to cs
 rect m1 -3.03 10.295 -2.48 10.455
@@ -209,18 +213,29 @@ rect m1 2.48 10.295 3.03 10.455
 rect m1 2.77 10.295 3.03 10.665
 
 # pair drains and common source
-foreach x {-1.74 1.74} { via via1 $x 14.345 }
-foreach x {-0.58 0.58} { via via1 $x 13.645 }
+# Each drain rail takes the track next to cs on its own side and the lower track on the other,
+# so ap and an see the same neighbours. an steps up at the axis, ap crosses it on metal3.
 foreach x {-3.41 -2.9 -2.32 -1.16 0 1.16 2.32 2.9 3.41} { via via1 $x 15.045 }
-rect m2 -8.3 14.2 1.87 14.49
-rect m2 -0.71 13.5 8.3 13.79
 rect m2 -3.54 14.9 3.54 15.19
+via via1 -1.74 14.345
+via via1  1.74 13.645
+via via1 -0.58 13.645
+via via1  0.58 14.345
+rect m2 -8.3 14.2 -0.5 14.49
+rect m2 0.5 13.5 1.87 13.79
+rect m2 -1.87 13.5 0.145 13.79
+rect m2 -0.145 13.5 0.145 14.49
+rect m2 -0.145 14.2 8.3 14.49
+via via2 -0.645 14.345 h
+via via2  0.645 13.645 h
+rect m3 -0.79 14.2 0.79 14.49
+rect m3 0.5 13.5 0.79 14.49
 
 # ap and an up the sides of the tail
 rect m3 -8.3 14.2 -8.0 71.5
-rect m3 8.0 13.5 8.3 71.5
+rect m3 8.0 14.2 8.3 71.5
 via via2 -8.15 14.345
-via via2 8.15 13.645
+via via2 8.15 14.345
 
 # cs into the tail drains
 rect m2 -1.51 14.9 -1.25 20.79
@@ -233,12 +248,23 @@ foreach x {-6.03 -5.52 -2.76 0 2.76 5.52 6.03} { via via1 $x 29.445 }
 rect m2 -6.16 29.3 6.16 29.59
 
 # sink drains A A B B B B A A, sources and ring on vss
-foreach x {-16.66 -11.9 11.9 16.66} { via via1 $x 33.345 }
-foreach x {-7.14 -2.38 2.38 7.14} { via via1 $x 34.045 }
-rect m2 -16.79 33.2 16.79 33.49
-rect m2 -7.27 33.9 8.3 34.19
+# ap takes the lower track on the left and an on the right, and both rails run the full width
+# over all 16 gates. They change tracks at the axis, ap over metal3.
+foreach x {-16.66 -11.9} { via via1 $x 33.345 }
+foreach x {11.9 16.66} { via via1 $x 34.045 }
+foreach x {2.38 7.14} { via via1 $x 33.345 }
+foreach x {-7.14 -2.38} { via via1 $x 34.045 }
+rect m2 -16.79 33.2 -0.5 33.49
+rect m2 0.5 33.9 16.79 34.19
+rect m2 -16.79 33.9 0.145 34.19
+rect m2 -0.145 33.2 0.145 34.19
+rect m2 -0.145 33.2 16.79 33.49
+via via2 -0.645 33.345 h
+via via2  0.645 34.045 h
+rect m3 -0.79 33.2 0.79 33.49
+rect m3 0.5 33.2 0.79 34.19
 via via2 -8.15 33.345
-via via2 8.15 34.045
+via via2 8.15 33.345
 foreach x {-19.55 -19.04 -14.28 -9.52 -4.76 0 4.76 9.52 14.28 19.04 19.55} { via via1 $x 40.945 }
 rect m2 -21.8 40.8 21.8 41.09
 
@@ -249,6 +275,10 @@ via via2 -8.15 44.2
 via via2 8.15 44.2
 rect m1 -21.8 47.05 -18.825 47.35
 rect m1 18.825 47.05 21.8 47.35
+
+# lower load rings to the vss rails
+rect m1 -21.8 43.5 -19.64 43.8
+rect m1 19.64 43.5 21.8 43.8
 
 # RLA halves joined on metal2, RLB halves on metal3 across it
 rect m2 -1.375 44.2 -1.005 45.85
@@ -342,7 +372,7 @@ rect m1 -21.8 117.85 -3.685 118.15
 rect m1 -2.2 117.85 -0.8 118.15
 rect m1 0.8 117.85 2.2 118.15
 rect m1 3.685 117.85 21.8 118.15
-foreach {x y} {-21.5 6.0  21.5 6.0  -21.5 47.2  21.5 47.2  -21.5 118.0  21.5 118.0} {
+foreach {x y} {-21.5 6.0  21.5 6.0  -21.5 43.65  21.5 43.65  -21.5 47.2  21.5 47.2  -21.5 118.0  21.5 118.0} {
     stack $x $y {via1 via2}
 }
 foreach x {-21.5 21.5} {

@@ -88,17 +88,19 @@ rect metal2 -23.0 -3.6 6.8 -2.6
 rect metal2 -9.6 -4.6 23.0 -4.2
 
 # pin-side drops and buses
-# M2 (inner) ends on the rfn bus, M1 (outer) passes it on metal3 to the rfp bus.
-foreach {name x} {M2A -1.8 M2B 1.8} {
+# rfp runs on the upper bus and rfn on the lower one, so the M2 drops are the longer ones, and
+# rfn's bus runs 0.65 um past the mirror of rfp's. Both make up for the M1 drops, which sit beside
+# the dummy gate drops and the termination rings.
+foreach {name x} {M1A -5.4 M1B 5.4} {
     rect metal3 [expr {$x - 0.25}] -6.0 [expr {$x + 0.25}] -0.35
     rect via3 [expr {$x - 0.2}] -5.85 [expr {$x + 0.2}] -5.65
 }
-foreach {name x} {M1A -5.4 M1B 5.4} {
+foreach {name x} {M2A -1.8 M2B 1.8} {
     rect metal3 [expr {$x - 0.25}] -7.2 [expr {$x + 0.25}] -0.35
     rect via3 [expr {$x - 0.2}] -7.05 [expr {$x + 0.2}] -6.85
 }
-rect metal4 -2.05 -6.0 7.75 -5.5
-rect metal4 -7.75 -7.2 5.65 -6.7
+rect metal4 -7.75 -6.0 5.65 -5.5
+rect metal4 -6.3 -7.2 7.75 -6.7
 
 # terminations, mirrored about the axis
 place $res XRTP -7.5 -9.2
@@ -118,12 +120,12 @@ property MASKHINTS_EXTBLOCK $hints
 rect metal1 -10.14 -8.0 -9.84 -2.3
 rect metal1 9.84 -8.0 10.14 -2.3
 
-# top terminals to the pins
-rect metal3 -7.75 -11.0 -7.25 -6.7
-rect via3 -7.7 -7.05 -7.3 -6.85
+# top terminals to the pins, both up to the upper bus so that they match
+rect metal3 -7.75 -11.0 -7.25 -5.5
+rect via3 -7.7 -5.85 -7.3 -5.65
 rect via2 -7.7 -8.81 -7.3 -8.61
 rect metal3 7.25 -11.0 7.75 -5.5
-rect via3 7.3 -5.85 7.7 -5.65
+rect via3 7.3 -7.05 7.7 -6.85
 rect via2 7.3 -8.81 7.7 -8.61
 
 # bottom terminals joined on the axis
@@ -131,25 +133,34 @@ rect metal2 -9.43 -9.895 9.43 -9.525
 rect metal2 -0.3 -11.0 0.3 -9.525
 
 # sampling-side drops and buses
-foreach {name x} {MD1 -9.0 M1A -5.4 M1B 5.4} {
+# Each bus runs on the lower track on its own trunk's side and on the upper track on the other,
+# so sp and sn see the same neighbours. sn steps up at the axis, sp crosses it on metal4.
+foreach {name x} {MD1 -9.0 M1A -5.4 M2B 1.8 MD2 9.0} {
     rect metal2 [expr {$x - 0.25}] 0.35 [expr {$x + 0.25}] 3.5
     rect via2 [expr {$x - 0.2}] 3.15 [expr {$x + 0.2}] 3.35
 }
-foreach {name x} {M2A -1.8 M2B 1.8 MD2 9.0} {
+foreach {name x} {M2A -1.8 M1B 5.4} {
     rect metal2 [expr {$x - 0.25}] 0.35 [expr {$x + 0.25}] 4.6
     rect via2 [expr {$x - 0.2}] 4.25 [expr {$x + 0.2}] 4.45
 }
-rect metal3 -23.0 3.0 5.65 3.5
-rect metal3 -2.05 4.1 23.0 4.6
+rect metal3 -23.0 3.0 -0.7 3.5
+rect metal3 0.7 4.1 5.65 4.6
+rect metal3 -5.65 4.1 0.25 4.6
+rect metal3 -0.25 3.0 0.25 4.6
+rect metal3 -0.25 3.0 23.0 3.5
+rect via3 -1.15 3.05 -0.75 3.45
+rect via3 0.75 4.15 1.15 4.55
+rect metal4 -1.2 3.0 1.2 3.5
+rect metal4 0.7 3.0 1.2 4.6
 
 # sampling capacitors, A B B A over B A A B (A on sp, B on sn)
-# The rows are mirrored, so the TopMetal2 bars that face each other across the
-# rows carry the same net. Each bar reaches only the caps it serves, which still
-# gives sp and sn the same total length.
+# Each net has one TopMetal2 bar on the outer edge of the array and one on the
+# inner edge of a row. Each bar reaches only the caps it serves, which still gives
+# sp and sn the same total length.
 # row centre, nets left to right, then each bar's bottom edge and span
 set cap_rows {
     19.3 {sp sn sn sp} 21.05 {-23.0 15.35} 15.55 {-5.75 23.0}
-    9.7 {sn sp sp sn} 5.95 {-23.0 5.75} 11.45 {-15.35 23.0}
+    9.7 {sn sp sp sn} 11.45 {-23.0 5.75} 5.95 {-15.35 23.0}
 }
 set cap_columns {-14.4 -4.8 4.8 14.4}
 set index 0

@@ -69,6 +69,13 @@ balance: layout
 	tclsh scripts/pair_caps.tcl build/extracted/awasub_trim_dac.spice ap/an || status=1; \
 	exit $$status
 
+# the chip views in build/gds/chip, which carry the fill-exclusion layers, through the kit's DRC
+.PHONY: chip-drc
+chip-drc: layout
+	signoff run layout/chip.toml --only drc --out build/chip_drc > build/chip_drc.log 2>&1; \
+	status=$$?; cat build/chip_drc.log; \
+	[ $$status -eq 0 ] && grep -q "^PASS  drc" build/chip_drc.log
+
 # the short benches at the crossing corners, outside CI; benches/crossings.toml holds the corners
 .PHONY: crossings
 crossings: layout cosim

@@ -42,7 +42,7 @@ ci:
 
 # drawn leaves: one Magic script a leaf, run in build/gds so that Magic's scratch files stay there
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := awasub_sampler awasub_oos_amp awasub_trim_dac awasub_clkgen
+LAYOUT_CELLS := awasub_sampler awasub_oos_amp awasub_trim_dac awasub_clkgen awasub_bias
 
 .PHONY: layout
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
@@ -109,6 +109,7 @@ layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py --width 1400 build/gds/awasub_sampler.gds:270 build/gds/awasub_oos_amp.gds:270 doc/awasub_core_layout.png
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/awasub_trim_dac.gds doc/awasub_trim_dac_layout.png
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/awasub_clkgen.gds doc/awasub_clkgen_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py --width 1400 build/gds/awasub_bias.gds doc/awasub_bias_layout.png
 
 # real-number model records at the typical corner's figures, outside CI; doc/model_records.rst holds them
 .PHONY: model-records

@@ -189,3 +189,53 @@ because Tcl's string is double accepts nan and inf. A failed sample would
 then have dropped out of a corner's worst figure without a word. The unit
 test input-2.3 showed it. The table now refuses any value that is not a
 plain decimal number, as the sine fit already did.
+
+Model instants in whole nanoseconds
+-----------------------------------
+
+The model took its sampling instant as ``$realtime * 1e-9``, which
+Verilator 5.046 evaluates in whole nanoseconds, so at 30.547410 ns it
+sampled the tone at 30 ns. Every clock edge of the benches fell on a
+whole nanosecond, which hid it. The unit test time-1.2 runs the model at
+19.37 MHz, where the edges fall between nanoseconds, and failed on the old
+line. The model and its testbench now divide by 1e9. The same test found
+that the testbench wrote the pins one sample late: it read pins at the
+very edge at which the model updates it, and Verilator ran the testbench
+first. It now reads 1 ps after the edge. The gain fits use amplitudes
+only, so no earlier gain figure changed.
+
+Fill exclusion read back as obstructions
+----------------------------------------
+
+The first fill-exclusion boxes were drawn into the GDS that signoff
+extracts, on all nine nofill layers. Magic reads Activ.nofill and
+GatPoly.nofill as obstructions around the devices, and LVS then lost the
+resistors and split the transistors. With the metal layers alone LVS
+passed, but the extraction gave ap 8.3 fF instead of 47.2 fF, because
+Magic reads the metal nofill layers as obstruction layers that take most
+of the wiring capacitance to themselves. The boxes now go into a
+separate view for the chip, build/gds/chip, on the metal nofill layers
+only, and signoff extracts the GDS without them (doc/layout.rst, section
+Fill exclusion).
+
+Comparator offset not measured at the held common mode
+------------------------------------------------------
+
+At the held common mode of about 0.39 V, one mismatch sample at ss_cold
+gave no offset (latch bench, 10 samples). The coarse staircase found the
+switching point between 0 and 1 mV, but the fine run, which began by
+repeating the last low step, read high there. A decision that close to
+the switching point follows the input of the strobe before it, and the
+repeated step had none. The fine run now climbs in eight steps of
+0.25 mV from one coarse step below the last low one, and every sample is
+measured (0.125 mV for that sample).
+
+A bench that set its own supply
+-------------------------------
+
+The clkgen deck carried ``.param vdd=1.2``. As a plain deck signoff
+overrides it with the corner's supply, but the command bench that now
+runs it at the held common mode places the deck after the corner's
+header, where the deck's own value would win and every corner would run
+at 1.2 V. The line is gone, and the command benches refuse a deck that
+sets vdd (unit test simulate-2.1).

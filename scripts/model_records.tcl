@@ -5,9 +5,14 @@ package require math::linearalgebra
 source [file join [file dirname [file normalize [info script]]] sinefit.tcl]
 source [file join [file dirname [file normalize [info script]]] model_common.tcl]
 
-# pins amplitude for an available power from the 100 ohm source, half the open-circuit swing
+# Pins amplitude for a power available from the 100 ohm source. The pins carry a little less than
+# half the open-circuit swing, because of the input reflection and the pad, so we scale the amplitude
+# that the model bench's transistor reference measured at -30 dBm at tt. The model bench takes its
+# HD3 at ten times that amplitude, so both use one definition of -10 dBm.
+variable pins_at_minus_30_dbm 13.67e-3
+
 proc pins_amplitude {dbm} {
-    expr {sqrt(8.0 * 100.0 * 1e-3 * 10 ** ($dbm / 10.0)) / 2.0}
+    expr {$::pins_at_minus_30_dbm * 10 ** (($dbm + 30.0) / 20.0)}
 }
 
 proc record {out name header rows} {

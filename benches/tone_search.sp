@@ -14,7 +14,8 @@ Vrst rst_n 0 PWL(0 {vdd} 1n {vdd} 1.1n 0 {2.2/fclk} 0 {2.2/fclk + 100p} {vdd})
 
 * tone from the start, available from a 100 ohm differential source, removed in track of cycle 9
 * rf_phase in degrees sets where the tone sits against the clock.
-.param rf_amplitude = {sqrt(8 * 100 * 1e-3 * 10 ** (rf_dbm / 10)) / 2}
+.param rf_level = {rf_dbm}
+.param rf_amplitude = {sqrt(8 * 100 * 1e-3 * 10 ** (rf_level / 10)) / 2}
 .param t_off = {9.2 / fclk}
 Bsrcp srcp 0 v = time < {t_off} ? {rf_amplitude} * sin(2 * pi * 1575.42e6 * time + {rf_phase} * pi / 180) : 0
 Bsrcn srcn 0 v = -v(srcp)

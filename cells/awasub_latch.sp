@@ -17,9 +17,9 @@ XMsdn strobe_d strobe_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMtail tail strobe_b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
 
 * input pair, 48/0.35 um a side
-* Each side is eight two-finger instances, the way a common-centroid layout would place them (the comparator
-* is not drawn yet). The kit draws its mismatch once an instance, and one 16-finger instance here and in the
-* latch inputs gave about 3.1 mV sigma at ff_hot in place of about 1.0 mV (latch bench, 10 samples).
+* Each side is eight two-finger instances, drawn as a two-row common-centroid array. The kit draws its
+* mismatch once an instance, and one 16-finger instance here and in the latch inputs gave about 3.1 mV sigma
+* at ff_hot in place of about 1.0 mV (latch bench, 10 samples).
 * The wells sit on vdd to keep the tail node light.
 XMinp0 preamp_p inp tail vdd sg13_lv_pmos w=6u l=0.35u ng=2
 XMinp1 preamp_p inp tail vdd sg13_lv_pmos w=6u l=0.35u ng=2

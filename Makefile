@@ -42,7 +42,7 @@ ci:
 
 # drawn leaves: one Magic script a leaf, run in build/gds so that Magic's scratch files stay there
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := awasub_sampler awasub_oos_amp awasub_trim_dac awasub_clkgen awasub_bias
+LAYOUT_CELLS := awasub_sampler awasub_oos_amp awasub_trim_dac awasub_latch awasub_clkgen awasub_bias
 
 .PHONY: layout
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
@@ -67,6 +67,8 @@ balance: layout
 	tclsh scripts/pair_caps.tcl build/extracted/awasub_sampler.spice sp/sn rfp/rfn || status=1; \
 	tclsh scripts/pair_caps.tcl build/extracted/awasub_oos_amp.spice sp/sn gp/gn ap/an outp/outn || status=1; \
 	tclsh scripts/pair_caps.tcl build/extracted/awasub_trim_dac.spice ap/an || status=1; \
+	tclsh scripts/pair_caps.tcl build/extracted/awasub_latch.spice \
+		inp/inn preamp_p/preamp_n foot_p/foot_n latch_p/latch_n || status=1; \
 	exit $$status
 
 # the chip views in build/gds/chip, which carry the fill-exclusion layers, through the kit's DRC
@@ -108,6 +110,7 @@ layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py --width 480 build/gds/awasub_oos_amp.gds doc/awasub_oos_amp_layout.png
 	$(PYTHON_EXE) scripts/layout_png.py --width 1400 build/gds/awasub_sampler.gds:270 build/gds/awasub_oos_amp.gds:270 doc/awasub_core_layout.png
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/awasub_trim_dac.gds doc/awasub_trim_dac_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py --width 480 build/gds/awasub_latch.gds doc/awasub_latch_layout.png
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/awasub_clkgen.gds doc/awasub_clkgen_layout.png
 	$(PYTHON_EXE) scripts/layout_png.py --width 1400 build/gds/awasub_bias.gds doc/awasub_bias_layout.png
 

@@ -1,12 +1,17 @@
-Drawn core
-==========
+Drawn leaves
+============
 
-The core is drawn as its two leaves, awasub_sampler and awasub_oos_amp.
-Each is placed and wired by a short Magic script in layout/, which calls
-the kit's device generators, and ``make layout`` writes build/gds/CELL.gds.
-Both leaves pass the kit's KLayout DRC and match their schematics in LVS
-(signoff/core.toml), and every bench that includes the core simulates the
-Magic extraction (capacitance only).
+Every block of awasub is drawn as a leaf: the sampler and the OOS
+amplifier (the core), the trim DAC, the comparator, the clock generator
+and the bias. Each is placed and wired by a short Magic script in
+layout/, which calls the kit's device generators, and ``make layout``
+writes build/gds/CELL.gds. Every leaf passes the kit's KLayout DRC and
+matches its schematic in LVS (signoff/core.toml for the core,
+signoff/blocks.toml for the other four), and every bench simulates the
+six Magic extractions (capacitance only). Only the wiring between the
+leaves is still an estimate, in cells/awasub_wiring.sp and in the levels
+awasub_core and awasub_analog. Each leaf's pins sit on the edge that faces
+the block it joins.
 
 .. figure:: awasub_core_layout.png
 
@@ -44,8 +49,9 @@ leave.
 
 - The pair is drawn as D A A B B B B A A D in one n-well tied to cs, so
   both halves share one centroid and the end dummies give the outer
-  fingers the same neighbours as the inner ones. gp and gn run about
-  12 um on Metal2 from M5 and M6 to the gate straps.
+  fingers the same neighbours as the inner ones. gp and gn run about 9
+  and 11 um on Metal2 from M5 and M6 to the gate straps, and the two gp
+  straps are joined by a Metal2 bridge over the gn strap.
 - The sinks are eight 9 um fingers a side, A A B B B B A A. The
   schematic lists them with ng=8 to match.
 - RLA and RLB are each drawn as two halves of 17.3 um in series, placed
@@ -53,7 +59,8 @@ leave.
   joined on Metal2 and the RLB halves on Metal3, because the two links
   cross on the axis. LVS merges each pair of halves into the schematic's
   single rppd of l 34.6. The extra heads add about 70 ohm to each load,
-  which raises the gain by about 0.03 dB.
+  which raises the gain by about 0.03 dB. The guard rings of the lower
+  halves are tied to the vss rails on Metal1.
 - Cap and C3/C4 are one array a side, mirrored about the axis. The C3/C4
   bottom plates join the Cap top plates through TopVia1.
 - rst crosses none of the differential nets. M5 and M6 sit outside M3

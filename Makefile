@@ -81,7 +81,7 @@ chip-drc: layout
 # the short benches at the crossing corners, outside CI; benches/crossings.toml holds the corners
 .PHONY: crossings
 crossings: layout cosim
-	signoff sim benches/crossings.toml track s11 amp dac clkgen latch -j 4 --out build/crossings
+	signoff sim benches/crossings.toml track s11 amp dac clkgen latch bias -j 4 --out build/crossings
 
 # offset bench with 30 mismatch samples at ff_hot, outside CI; benches/offset_spread.toml holds the rows
 .PHONY: offset-spread

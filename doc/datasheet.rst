@@ -54,8 +54,9 @@ Pins
    * - rfp, rfn
      - analog in
      - Differential RF input, terminated by 50 ohm from each pin to vcm
-       (0.15 V). Couple the source in by capacitor. The benches use a
-       100 ohm differential source and 200 fF of pad capacitance a pin.
+       (0.166 to 0.171 V over the corners). Couple the source in by
+       capacitor. The benches use a 100 ohm differential source, 100 pF
+       of coupling and 200 fF of pad capacitance a pin.
    * - clk
      - in
      - 20 MHz (or 40 MHz), 50 % duty cycle, 0 to vdd. High is track.
@@ -68,8 +69,10 @@ Pins
      - 10 uA into the pin from a current source tied to vdd.
    * - outp, outn
      - analog out
-     - Held sample, common mode vref2 (0.25 to 0.35 V). Rated for an ADC
-       input of 200 ohm and 100 fF a side.
+     - Held sample. Both outputs are reset to vref2 (0.331 to 0.340 V) in
+       track, and in hold their common mode rises to 0.391 to 0.401 V,
+       because the DAC current enters the amplifier loads in hold only.
+       Rated for an ADC input of 200 ohm and 100 fF a side.
    * - cal_done
      - out
      - High once the trim is set, 0 to vdd.
@@ -140,9 +143,35 @@ Modes
 Calibration at power-up
 -----------------------
 
-Start the clock and hold rst_n low while the supply and ibias settle.
-Keep the RF input quiet (the LNA ahead of awasub switched off or muted)
-and release rst_n while clk is high. On the first falling clock edge the
+Start the clock and hold rst_n low while the supply, ibias and vcm
+settle. vcm charges through the 7.5 kohm of its branch onto the pins'
+coupling capacitors, so its settling time grows with them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling capacitor a pin
+     - vcm within 1 mV, tt
+     - ss_cold
+     - ff_hot
+   * - 10 pF
+     - 0.65 us
+     - 0.74 us
+     - 0.55 us
+   * - 100 pF
+     - 7.5 us
+     - 8.3 us
+     - 6.7 us
+   * - 1 nF
+     - 77 us
+     - 84 us
+     - 70 us
+
+The times are counted from the end of a 1 us supply ramp (``make
+vcm-settle`` on commit 9475985, 2026-12-21), about 80 ns for each pF of
+coupling. Until then the gain is about 0.1 dB low (design review,
+finding R12), so release rst_n once vcm has settled. Keep the RF input quiet (the LNA ahead of awasub switched
+off or muted) and release rst_n while clk is high. On the first falling clock edge the
 search starts with code 10000. On each later falling edge awasub_cal reads
 the comparator's decision on the previous hold and sets the next bit, MSB
 first. cal_done rises on the sixth falling edge after the release, the
@@ -151,27 +180,52 @@ ap, which centres the residue. The RF input may then be applied. Pulsing
 rst_n low again repeats the search.
 
 The sequence has a fixed length of six clock cycles (0.3 us at 20 MHz),
-against a limit of 64.
+against a limit of 64. Nothing flags a search that a tone on the pins
+has disturbed, because cal_done rises on time whatever the comparator
+decided. The comparator reads the held tone as offset, and one code
+step is about 6.6 mV at the ADC input (1.7 mV at the pins), so the RF
+input must stay well below -50 dBm while cal_en is high:
+
+@TONE_TABLE@
+
+A tone at -30 dBm (52 mV held) leaves the trim up to @TONE_WORST@ off, at the ADC
+input. Repeat the search with the LNA muted if it may have run with a
+signal present.
 
 Performance
 -----------
 
 Every row of the specification and every block row of the design is
 listed below at the three corners. The figures come from one sign-off
-run, ``signoff run signoff/awasub.toml`` on commit ad1c1ad (2026-12-21),
-which ended SIGNOFF PASS. In that run the 40 MHz bench fitted 64 cycles.
-It fits 32 since, and the fresh-clone CI run of commit 9ac9b8a gave
-11.77, 12.33 and 10.71 dB with them, within 0.001 dB of the table. The drawn core's own rows (track bandwidth on the
-drawn sampler, amplifier gain on the drawn amplifier) and its DRC and LVS
-are judged in signoff/core.toml, with the same figures. "transistors, core
-extracted" means the whole circuit at transistor level with the sampler
-and the amplifier simulated from their Magic extraction and the other
-blocks from their schematics. Model rows compare the real-number model
+run, ``signoff run signoff/awasub.toml`` on commit 9475985 (2026-12-21),
+which ended SIGNOFF PASS. Every leaf is drawn, and "transistors, six
+leaves extracted" means that all six are simulated from their Magic
+extraction, with the kit's buffers from their own netlists and only the
+wiring between the leaves estimated. The amp and dac benches hold five
+leaves, all but the sampler. Each leaf's own rows and its DRC and LVS are
+judged in signoff/core.toml (sampler and amplifier) and signoff/blocks.toml
+(DAC, comparator, clock generator and bias), with the same figures. Model rows compare the real-number model
 (model/awasub_sampler.sv) with the transistor reference at the same
 corner. Rows with samples give the worst of their mismatch samples. n/a
 marks a corner that a row does not judge.
 
 .. include:: datasheet_rows.rst
+
+The offset bench reads the held output at the ADC input 1 ns before the
+end of hold and refers it to the pins by the gain that two DC steps at
+the pins give after calibration. The calibrated offset is read in the two
+holds after cal_done. The untrimmed offset (offset_uncalibrated) is the
+circuit's own, taken at zero trim from the search's first holds. Code c
+steers 2c - 31 units more to ap than to an, and the half unit adds or
+takes half a unit. The reset holds (code 16, half unit on ap) and the
+first trial (code 16, half unit on an) therefore average to one unit with
+the half unit cancelled, and the second trial (code 24 or 8) gives the
+held output for one unit. The untrimmed offset is at most 0.92 mV (ff_hot),
+under half a code step at the pins (about 1 mV there), so every search
+ends on code 15 or 16, and the calibrated offset, at most 1.20 mV, is the
+residue of the search's last step. The reset code's own held output,
+which earlier releases printed as the uncalibrated offset, reads 0.91 to
+2.58 mV over the samples, mostly the trim of that code.
 
 The hold noise row is an estimate. ngspice has no periodic noise
 analysis, so the noise bench adds the .noise of the amplifier in track
@@ -195,8 +249,8 @@ k T0 R_s B to the pins, and
 
 with v_n the input-referred hold noise, T0 = 290 K and R_s = 100 ohm.
 At 20 MHz the source term is 2.0 uV rms.
-The noise row's 200 uV at tt, 188 uV at ss_cold and 218 uV at ff_hot
-(all at 85 C) give NF of 40.0, 39.5 and 40.7 dB. Like the row, these are
+The noise row's 197 uV at tt, 186 uV at ss_cold and 214 uV at ff_hot
+(all at 85 C) give NF of 39.9, 39.4 and 40.6 dB. Like the row, these are
 estimates.
 
 Linearity
@@ -204,9 +258,14 @@ Linearity
 
 The input pair is not degenerated, so the held output compresses early.
 The model takes its cubic term from a DC sweep of the amplifier in hold
-at each corner (model bench). At -10 dBm the pair sees about 0.12 V peak
-differential and HD3 is -21.1 dBc at tt, -17.4 dBc
-at ss_cold and -21.4 dBc at ff_hot. The stretch row model_hd3
+at each corner (model bench). Every input level on the benches is the
+power available from the 100 ohm differential source, and the model is
+driven with the amplitude that the transistors then show at the pins. At
+-30 dBm the transistor reference measures 13.60 mV peak at tt, 13.88 mV at
+ss_cold and 13.16 mV at ff_hot, so -10 dBm is ten times that (136 mV at
+tt), in the model bench and in the model records alike. There the pair
+sees about 0.12 V peak differential and HD3 is -21.1 dBc at tt, -17.3 dBc
+at ss_cold and -21.5 dBc at ff_hot. The stretch row model_hd3
 (at most -45 dBc) is missed by 24 dB at tt and 28 dB at ss_cold. Closing it would take source
 degeneration of the pair. To first order, degeneration with a loop gain
 gm R_s lowers HD3 by about (1 + gm R_s)^3 at a fixed input and divides the
@@ -236,18 +295,16 @@ Figures from the runs
 
 .. figure:: track_response.png
 
-   Track response from the pins to Cs at tt, ss_cold and ff_hot, core
-   extracted. Drawn by scripts/plots.tcl from the track bench of
-   signoff run signoff/awasub.toml on
-   commit ad1c1ad, 2026-12-21.
+   Track response from the pins to Cs at tt, ss_cold and ff_hot, six
+   leaves extracted. Drawn by scripts/plots.tcl from the track bench of
+   signoff run signoff/awasub.toml on commit 9475985, 2026-12-21.
 
 .. figure:: held_output.png
 
    Held output at the ADC input and its sine fit, 64 samples after
-   calibration at tt, transistors with the core extracted, -30 dBm at
-   1575.42 MHz. Drawn by scripts/plots.tcl from the whole bench of
-   signoff run signoff/awasub.toml on
-   commit ad1c1ad, 2026-12-21.
+   calibration at tt, transistors with the six leaves extracted, -30 dBm
+   at 1575.42 MHz. Drawn by scripts/plots.tcl from the whole bench of
+   signoff run signoff/awasub.toml on commit 9475985, 2026-12-21.
 
 .. figure:: offset_histogram.png
 
@@ -258,7 +315,8 @@ Figures from the runs
 .. figure:: awasub_core_layout.png
 
    The drawn core: awasub_sampler (left) and awasub_oos_amp (right).
-   Made by scripts/layout_png.py with make layout-png (doc/layout.rst).
+   Made by scripts/layout_png.py with make layout-png. doc/layout.rst
+   shows every leaf.
 
 Comparison with the published sampler
 -------------------------------------
@@ -280,25 +338,25 @@ cycle. Its noise figure is a post-layout simulation.
      - awasub
    * - Bandwidth
      - 1.6 GHz
-     - 4.68 GHz (ss_cold) to 9.58 GHz (ff_hot), from the pins to Cs
+     - 4.64 GHz (ss_cold) to 9.52 GHz (ff_hot), from the pins to Cs
    * - Sampling frequency
      - up to 40 MHz
      - 20 MHz, 40 MHz as a stretch mode
    * - Noise figure
      - 43 dB (post-layout simulation)
-     - 39.5 to 40.7 dB (estimate from .noise and kT/C)
+     - 39.4 to 40.6 dB (estimate from .noise and kT/C)
    * - IIP3
      - +21 dBm
-     - not simulated; the model's HD3 is -17.4 to -21.4 dBc at -10 dBm
+     - not simulated; the model's HD3 is -17.3 to -21.5 dBc at -10 dBm
    * - Gain
      - -2.52 dB (corrected conversion loss)
-     - 10.4 to 12.0 dB, pins to the ADC input
+     - 10.3 to 11.9 dB, pins to the ADC input
    * - Supply
      - 3 V
      - 1.2 V
    * - Power
      - 1 mW (sampler alone)
-     - 0.378 mW at tt, the whole sampler with its bias
+     - 0.379 mW at tt, the whole sampler with its bias
    * - Technology
      - 0.6 um CMOS
      - IHP SG13G2 (0.13 um)

@@ -239,3 +239,87 @@ runs it at the held common mode places the deck after the corner's
 header, where the deck's own value would win and every corner would run
 at 1.2 V. The line is gone, and the command benches refuse a deck that
 sets vdd (unit test simulate-2.1).
+
+Hold delay slowed by the clock generator's wiring
+-------------------------------------------------
+
+The first routing of the drawn clock generator put 2.5 fF on hld_ramp,
+the node that XH1P charges slowly, and 2.75 fF on hld_int. The hold gap
+grew to 668 ps and the latch window to 1503 ps at tt (clkgen bench on the
+extraction, scratch run), which delays the next track. Flipping the hold
+NOR and the first delay stage and moving rst_b onto Metal3 brought the two
+nodes to 1.1 and 1.9 fF, and the hold gap to 581 ps.
+
+Bias diode in narrow fingers
+----------------------------
+
+Interleaving the bias diode with its copy in four 2 um fingers each moved
+the current of the amplifier's sinks, which copy the diode in 9 um
+fingers, from 93 uA to 126 to 138 uA over the corners, and two 4 um
+fingers gave 112 uA (bias bench on the extraction, scratch runs). The
+models' width dependence is steep below a few um. The diode and its copy
+are one 8 um finger each, mirrored about a shared source, and the sinks
+carry 91 to 95 uA again.
+
+Junctions of a device whose source is its drain
+-----------------------------------------------
+
+Each neutralising device of the comparator has its source and drain on
+one net. Drawn as one two-finger device, the extraction gave one finger
+no source area, the model then took both of that finger's junctions as
+outer strips, and foot_p carried about 0.6 um2 more junction than foot_n.
+That is about 0.3 mV of offset that the layout does not have. Each is now
+two single fingers, which the extraction sizes alike.
+
+Pairs that mirroring does not balance
+-------------------------------------
+
+Mirroring the core about its axis left ap 2.2 fF above an, gp 0.37 fF
+above gn and sp 1.2 fF above sn, because a common-centroid row is
+symmetric for each net, not mirrored from one net to the other, and two
+rails that share two tracks cannot both have the near one. The rails now
+take one track on their own side and the other beyond the axis, crossing
+on the next metal (doc/layout.rst, section Extracted capacitance), and
+make balance holds every pair within 1 % or 0.1 fF.
+
+Step ceiling of the whole benches
+---------------------------------
+
+The whole benches ran at a 25 ps step ceiling, and a 50 ps trial in
+release 0.2 moved the SNDR by 3.4 dB, so it was not taken. We ran the
+whole bench's body with 16 fitted cycles at 12.5, 25 and 50 ps side by
+side (scratch configuration, core extracted, 2026-12-21):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ceiling
+     - Gain at tt
+     - SNDR at tt
+     - Gain at ss_cold
+     - SNDR at ss_cold
+     - Time at tt
+   * - 12.5 ps
+     - 11.628 dB
+     - 67.4 dB
+     - 12.022 dB
+     - 67.1 dB
+     - 463 s
+   * - 25 ps
+     - 11.628 dB
+     - 70.1 dB
+     - 12.025 dB
+     - 63.5 dB
+     - 272 s
+   * - 50 ps
+     - 11.630 dB
+     - 70.2 dB
+     - 12.029 dB
+     - 66.1 dB
+     - 206 s
+
+The gain moves by at most 0.007 dB. The SNDR does not converge as the
+step shrinks, and the finest step gives neither the highest nor the
+lowest figure, so its spread of a few dB is numerical error of the
+residue, far above the 30 dB row. The whole benches and the model
+reference now run at 50 ps.

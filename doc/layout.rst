@@ -76,15 +76,199 @@ leave.
 
    awasub_oos_amp, made by scripts/layout_png.py.
 
+Trim DAC
+--------
+
+The trim DAC is 32.2 by 41.85 um (1348 um2). From the south edge up it
+holds the source array, one row of gate switches, the seven control
+inverters, a routing channel and the six steering pairs, with ap and an
+leaving on the north edge toward the amplifier. d4 to d0, cal_en and
+dac_en enter on the west edge and pbias on the south edge.
+
+- The 31 unit sources (0.25/1 um) and the half unit (0.25/2 um) fill a
+  4 by 8 array in one n-well, surrounded by 28 dummies with gate, source
+  and drain on vdd and by an n-tap ring. The slot pitch is set by the
+  longer half unit, so the half unit sits in a slot like any unit. Bits
+  4, 3 and 2 are symmetric about both axes of the array, bit 1 about its
+  centre, and bit 0 and the half unit share the remaining diagonal of the
+  four centre slots, so each of those two is one slot off the centre.
+- Each pair of a dump switch (on dac_en_b) and a series switch (on dac_en)
+  is one two-finger device, east of the axis for bits 3, 1 and the half
+  unit and mirrored to the west for bits 4, 2 and 0.
+- The steering pairs are stacked on the axis, ap on the west finger and an
+  on the east one. Each pair is mirrored about the axis, and so are its
+  gate lines (d on the west, d_b on the east), the two Metal4 branches of
+  its middle node and the ap and an buses, so ap and an see the same
+  switch charge and wire.
+
+.. figure:: awasub_trim_dac_layout.png
+
+   awasub_trim_dac, made by scripts/layout_png.py.
+
+Comparator
+----------
+
+The comparator is 32.8 by 49.5 um (1623 um2) with one axis of symmetry
+from inp and inn, which enter on the south edge facing the amplifier's
+outputs, to the SR latch. comp and strobe are on the north edge.
+
+- The input pair is two rows of eight two-finger units a side,
+  A B B A A B B A over B A A B B A A B, with a dummy on vdd at each end,
+  so both halves share one centroid in both directions. The gates of both
+  rows face a shared channel that carries inp and inn.
+- The latch inputs are one row, A B B A A B B A, with the two neutralising
+  devices mirrored at its ends. The cross-coupled pair is drawn as P N over
+  N P with vss dummies at the row ends, because a single interleaved row
+  left latch_p about 0.8 fF heavier than latch_n.
+- Magic couples Metal2 lines up to about 8 um apart, so vss shields flank
+  the preamplifier and cross-coupled gate tracks and every net of a pair
+  has the same neighbours. The shields add about 3 fF to each
+  preamplifier node, and the drawn comparator decides about 19 % slower
+  than its schematic (scratch runs of the latch bench at the held common
+  mode, 559 against 471 ps at tt).
+- Each neutralising device is two single fingers rather than one
+  two-finger device. With source and drain on one net the extraction gave
+  one finger no source area, the model then sized both of its junctions
+  as outer strips, and foot_p carried 0.6 um2 more junction than foot_n,
+  about 0.3 mV of offset that the layout does not have.
+
+The set and reset nodes and q and q_b are not balanced (2.4 against
+4.5 fF and 5.1 against 7.2 fF), because reset and q_b also drive the
+output NOR. They are left out of the balance check, since the decision is
+made before them.
+
+.. figure:: awasub_latch_layout.png
+
+   awasub_latch, made by scripts/layout_png.py.
+
+Clock generator
+---------------
+
+The clock generator is 26.6 by 14.8 um (392 um2), two rows of gates on
+shared rails. The south row is the track path in signal order: the clock
+inverter, the five inverters of the rst copy, the track NOR, the first
+trk stage and the trk driver. The north row is mirrored and holds the
+strobe gate, the hold NOR, the three hold-delay stages, the hld and dac_en
+drivers and the trk_b, rst and rst_b stages. The PMOS halves of both rows
+share one vdd rail in the middle, and a ptap ring round the leaf is vss.
+
+The trk driver (eight 1.75 um fingers) sits on the east edge, which faces
+the sampler, and its drains share one 1 um wide Metal2 plate that runs
+straight to the trk pin, because that falling edge is the sampling
+instant. trk, trk_b, rst, rst_b, hld and dac_en leave on the east edge,
+the strobe on the north edge toward the comparator, and clk and cal_en
+enter from the west. The first routing put 2.5 fF on the slow node
+hld_ramp and lengthened the hold gap to 668 ps at tt. Flipping the hold
+NOR and the first delay stage and moving rst_b onto Metal3 brought it to
+1.1 fF. The extraction still adds wiring to hld_int and hld_ramp, so the
+hold gap and the latch window are about a third longer than on the
+schematic, which is the safe direction for both.
+
+.. figure:: awasub_clkgen_layout.png
+
+   awasub_clkgen, made by scripts/layout_png.py.
+
+Bias
+----
+
+The bias is 108.4 by 41.1 um. The vcm capacitor array lies on the west,
+the vref2 array on the east, and the 27 um column between them holds,
+from the south, the resistor segments, the NMOS mirror and the PMOS
+mirror. All six pins (vss, vcm, vdd, ibias, pbias and vref2) leave on the
+north edge, which faces the amplifier.
+
+- The PMOS reference and its two branches are one row of 4 um fingers,
+  XMP1 XMP2 XMP0 XMP2 XMP1, in one well and ring, so all three share one
+  centroid.
+- The NMOS diode and its copy are one 8 um finger each, mirrored about a
+  shared source. Interleaving them in narrower fingers moved the
+  amplifier's sink current out of its window (four 2 um fingers gave 126
+  to 138 uA against 90 uA), because the sinks that copy the diode use
+  9 um fingers and the models' width dependence is steep there.
+- The two resistors are eight segments of 14.4 um in the order
+  D R2 CM R2 R2 CM R2 D, so the vcm and vref2 resistors share one
+  centroid and the end segments have the same neighbours as the inner
+  ones. LVS merges the segments in series.
+- Each 2 pF capacitor is four cap_cmim units of 18.2 um, and the schematic
+  lists the same units. The extra heads of the resistor segments raise vcm
+  and vref2 by about 1 % against the schematic.
+
+.. figure:: awasub_bias_layout.png
+
+   awasub_bias, made by scripts/layout_png.py.
+
+Fill exclusion
+--------------
+
+A chip's metal fill (Metal1 to Metal4 at 35 % or more) would otherwise be
+placed beside the switch row, the input pair, the comparator's inputs and
+the differential routes, where no extraction has seen it. Each script
+lists the boxes to keep free of fill, and ``make layout`` writes a second
+view of every leaf, build/gds/chip/CELL.gds, with those boxes on the
+kit's metal fill-exclusion layers Metal1.nofill to TopMetal2.nofill
+(8/23, 10/23, 30/23, 50/23, 67/23, 126/23 and 134/23). ``make chip-drc``
+runs the kit's DRC on those views, and CI runs it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Excluded
+     - Why
+   * - awasub_sampler, awasub_oos_amp
+     - the whole leaf
+     - switches, Cs, the pair, the loads and both capacitor arrays fill each leaf
+   * - awasub_trim_dac
+     - the source array and the steering block up to the north edge
+     - unit matching sets the DNL, and fill beside the steering pairs would load ap and an unequally
+   * - awasub_latch
+     - the input pairs, the latch inputs and the cross-coupled pair
+     - these devices and their nets set the comparator's offset
+   * - awasub_clkgen
+     - the whole leaf
+     - every gap that the benches judge is a delay of this leaf's own wiring
+   * - awasub_bias
+     - the mirror column
+     - mirror matching sets vcm, vref2 and the copied currents
+
+Two fill-exclusion layers are left out. Magic reads Activ.nofill (1/23)
+and GatPoly.nofill (5/23) as obstructions around the devices, and the
+extraction then loses the resistors and splits the transistors. The
+metal layers are only in the chip views, because Magic reads them back
+as obstruction layers that take most of the wiring capacitance to
+themselves (ap fell from 47.2 to 8.3 fF in a trial). The GDS that signoff
+extracts is the same layout without them.
+
 Extracted capacitance
 ---------------------
 
-The figures below are sums of the coupling capacitors in the netlists of
-``signoff extract signoff/core.toml``, for both leaves on 2026-12-21. The
-two nets of every differential pair must agree within 1 % or 0.1 fF,
-whichever is larger, as ``scripts/pair_caps.tcl`` prints them, for example
-``tclsh scripts/pair_caps.tcl build/extracted/awasub_oos_amp.spice gp/gn
-ap/an``.
+The two nets of every differential pair must agree within 1 % or 0.1 fF,
+whichever is larger. ``make balance`` extracts the six leaves and prints
+each pair with scripts/pair_caps.tcl, which sums the coupling capacitors
+of the extracted netlist, and it fails on any pair outside that bound. CI
+runs it. On commit 9475985 every pair was within it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Pair
+     - Totals
+   * - awasub_sampler
+     - sp, sn and rfp, rfn
+     - 28.38, 28.34 fF and 9.62, 9.59 fF
+   * - awasub_oos_amp
+     - sp, sn, gp, gn, ap, an and outp, outn
+     - 1.12, 1.12, 4.32, 4.29, 48.88, 48.88 and 16.89, 16.89 fF
+   * - awasub_trim_dac
+     - ap, an
+     - 5.41, 5.42 fF
+   * - awasub_latch
+     - inp, inn, preamp_p, preamp_n, foot_p, foot_n and latch_p, latch_n
+     - 18.20, 18.28, 26.43, 26.48, 24.55, 24.54 and 20.82, 20.82 fF
+
+The core's nets break down as below (``signoff extract signoff/core.toml``
+on the same commit).
 
 .. list-table::
    :header-rows: 1
@@ -138,5 +322,5 @@ Routing rst round the edges gives it about 30 fF of wiring, against
 it in the extraction. The clkgen bench, which loads the clock generator
 with models of the switches only, carries the same 30 fF on rst.
 
-Magic writes rppd without its EXTBlock layer (111/0). Both scripts add it
-themselves, so the GDS needs no later step.
+Magic writes rppd without its EXTBlock layer (111/0). The scripts that
+draw resistors add it themselves, so the GDS needs no later step.

@@ -11,9 +11,13 @@ typical corner's figures (model/awasub_figures.svh, from the model bench
 at tt). ``make model-records`` writes them to build/records.
 
 Every model figure on this page is from ``make model-records`` on commit
-0eb46c9, 2026-12-21. The gain and SNR are sine fits of the held samples,
-as in the whole bench, and the input level is the power available from
-the 100 ohm differential source.
+@REC@, 2026-12-21, with the typical figures of the sign-off run of
+awasub.toml on commit 9475985. The gain and SNR are sine fits of the held
+samples, as in the whole bench. The input level is the power available
+from the 100 ohm differential source, and the model is driven with the
+amplitude that the transistors then show at the pins: 13.60 mV peak at
+-30 dBm, as the model bench's transistor reference measured it at tt, and
+ten times that at -10 dBm, where the model bench takes its HD3 too.
 
 Gain across the band
 --------------------
@@ -21,7 +25,7 @@ Gain across the band
 Conversion gain at -30 dBm with a 20 MHz clock, fitted over 200 held
 samples. The steps of 4 MHz from 1561 MHz keep every fold clear of DC and
 of 10 MHz. The only term that depends on the input frequency is the
-track pole (7.74 GHz at tt), so the gain falls by about 0.01 dB across
+track pole (7.68 GHz at tt), so the gain falls by about 0.01 dB across
 the band. At 1565, 1585 and 1605 MHz the IF is 5 MHz, and the third
 harmonic (15 MHz) folds onto it, which adds the 0.004 dB steps in the
 plot of the datasheet.
@@ -38,13 +42,13 @@ plot of the datasheet.
      - 1601
      - 1609
    * - Gain (dB)
-     - 11.543
-     - 11.541
-     - 11.539
-     - 11.542
-     - 11.536
-     - 11.534
-     - 11.532
+     - 11.403
+     - 11.401
+     - 11.399
+     - 11.402
+     - 11.396
+     - 11.394
+     - 11.392
 
 Gain and HD3 against input level
 --------------------------------
@@ -52,7 +56,9 @@ Gain and HD3 against input level
 1575.42 MHz, 20 MHz clock, 256 held samples. The cubic term was fitted to
 the amplifier's DC sweep within 120 mV at its input, which -10 dBm just
 reaches, so the sweep stops there. The gain is 1 dB down near -13 dBm.
-HD3 reaches the stretch row's -45 dBc only below about -21 dBm.
+HD3 reaches the stretch row's -45 dBc only below about -21 dBm. At
+-10 dBm it is -21.1 dBc, the model bench's figure at tt in the same
+sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -61,26 +67,26 @@ HD3 reaches the stretch row's -45 dBc only below about -21 dBm.
      - Gain (dB)
      - HD3 (dBc)
    * - -40
-     - 11.56
-     - -82.5
+     - 11.42
+     - -83.2
    * - -30
-     - 11.54
-     - -62.5
+     - 11.40
+     - -63.2
    * - -25
-     - 11.50
-     - -52.4
-   * - -20
      - 11.36
-     - -42.3
+     - -53.1
+   * - -20
+     - 11.23
+     - -43.0
    * - -15
-     - 10.91
-     - -31.8
+     - 10.82
+     - -32.6
    * - -12
-     - 10.22
-     - -25.1
+     - 10.19
+     - -26.0
    * - -10
-     - 9.32
-     - -20.2
+     - 9.38
+     - -21.1
 
 SNR against clock jitter
 ------------------------
@@ -100,10 +106,10 @@ needs less than about 1 ps rms.
      - SNR (dB)
      - Bound (dB)
    * - 0.25
-     - 51.45
+     - 51.52
      - 52.13
    * - 0.5
-     - 45.77
+     - 45.79
      - 46.11
    * - 1
      - 39.87
@@ -122,10 +128,10 @@ needs less than about 1 ps rms.
 -----------
 
 At a 40 MHz clock the carrier folds to 15.42 MHz. The model gives
-11.54 dB at -30 dBm, the same as at 20 MHz, because nothing in it depends
-on the clock. The transistors give 11.77 dB at tt (whole40 bench in the
-sign-off run of awasub.toml on commit ad1c1ad, 64 fitted cycles), so the
-model is 0.23 dB low there. The 12.5 ns track phase does not quite clear
+11.40 dB at -30 dBm, the same as at 20 MHz, because nothing in it depends
+on the clock. The transistors give 11.54 dB at tt (whole40 bench in the
+sign-off run of awasub.toml on commit 9475985, 32 fitted cycles), so the
+model is 0.14 dB low there. The 12.5 ns track phase does not quite clear
 the previous sample from the amplifier output, and what is left is stored
 with the offset and subtracted from the next sample. Successive samples
 of a 15.42 MHz IF at 40 MHz are 139 degrees apart, so subtracting a few

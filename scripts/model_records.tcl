@@ -7,9 +7,10 @@ source [file join [file dirname [file normalize [info script]]] model_common.tcl
 
 # Pins amplitude for a power available from the 100 ohm source. The pins carry a little less than
 # half the open-circuit swing, because of the input reflection and the pad, so we scale the amplitude
-# that the model bench's transistor reference measured at -30 dBm at tt. The model bench takes its
-# HD3 at ten times that amplitude, so both use one definition of -10 dBm.
-variable pins_at_minus_30_dbm 13.67e-3
+# that the model bench's transistor reference measured at -30 dBm at tt (13.60 mV in the sign-off run
+# of awasub.toml on commit 9475985). The model bench takes its HD3 at ten times that amplitude, so both
+# use one definition of -10 dBm.
+variable pins_at_minus_30_dbm 13.60e-3
 
 proc pins_amplitude {dbm} {
     expr {$::pins_at_minus_30_dbm * 10 ** (($dbm + 30.0) / 20.0)}

@@ -19,71 +19,69 @@ In track (clk high) the switches M1/M2 connect the sampling capacitors to the pi
 
 ## Results
 
-Release 0.3 is the whole specification. `signoff run signoff/awasub.toml` ends SIGNOFF PASS and `signoff run signoff/core.toml` ends SIGNOFF PASS, and `signoff/pending` is empty. The one row still missed is the stretch row model_hd3, which gates nothing (the datasheet, section Linearity, says by how much and what would close it). The [datasheet](doc/datasheet.rst) gives every row at every corner, the pins, the operating conditions and the calibration sequence.
+Release 0.4 draws every block. `signoff run` ends SIGNOFF PASS on all three configurations: signoff/awasub.toml (the whole specification), signoff/core.toml (the sampler and the OOS amplifier) and signoff/blocks.toml (the trim DAC, the comparator, the clock generator and the bias), and `signoff/pending` is empty. The one row still missed is the stretch row model_hd3, which gates nothing (the datasheet, section Linearity, says by how much and what would close it). The [datasheet](doc/datasheet.rst) gives every row at every corner, the pins, the operating conditions and the calibration sequence.
 
-The sampling network and the OOS amplifier are drawn (Magic scripts in layout/, both DRC and LVS clean), and every bench that includes them simulates their extraction. The clock generator, the DAC, the comparator and the bias stay schematic. The real-number model (model/awasub_sampler.sv) takes its figures from block runs at each corner and is compared with a transistor reference on conversion gain. The table gives each row at tt and at its worst corner of tt, ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 85 C), the noise row at 85 C.
+All six leaves are drawn by Magic scripts in layout/, DRC and LVS clean, and every bench of awasub.toml simulates their six extractions. Only the wiring between the leaves is still an estimate (cells/awasub_wiring.sp and the levels awasub_core and awasub_analog), and the kit's buffers come from their own netlists. signoff's row lines in awasub.toml read "met on the schematic" for benches that hold those buffers, because no kit cell has a layout here. The real-number model (model/awasub_sampler.sv) takes its figures from block runs at each corner, k and alpha from DC hold steps of their own, and is compared with a transistor reference on conversion gain.
 
-- Schematic: `signoff sim signoff/awasub.toml whole track s11 amp dac noise --schematic --corner tt,ss_cold,ff_hot --samples 0`, run on 2026-12-21 on commit b5bd51d (the same circuits as now). The other rows come from blocks that are schematic in both columns, so only the extracted column gives them.
-- Extracted core: `signoff run signoff/awasub.toml` on commit ad1c1ad, 2026-12-21, with mismatch on the offset and comparator rows. It gave the same figures as the fresh-clone CI run of commit 1d3cdfd, because no circuit changed between them. "not run" marks a row that the schematic run left out.
-- Model: the model bench in the same sign-off run. The model's conversion gain is 11.54 dB at tt, 12.02 dB at ss_cold and 10.38 dB at ff_hot, against 11.50, 12.06 and 10.41 dB from its transistor reference (the whole sampler without its logic, at mid code, 20 held samples).
-
-| Row | Limit | Bench | Schematic, tt | Schematic, worst corner | Extracted core, tt | Extracted core, worst corner |
-|---|---|---|---|---|---|---|
-| Conversion gain at 4.58 MHz IF (conversion_gain) | at least 0 dB | whole | 11.36 dB | 10.26 dB (ff_hot) | 11.49 dB | 10.41 dB (ff_hot) |
-| Held IF SNDR of the sine fit (if_sndr) | at least 30 dB | whole | 69.7 dB | 64.7 dB (ss_cold) | 69.9 dB | 62.3 dB (ss_cold) |
-| Track bandwidth from the pins (track_bandwidth) | at least 2.0 GHz | track | 8.59 GHz | 5.17 GHz (ss_cold) | 7.72 GHz | 4.68 GHz (ss_cold) |
-| Input reflection, 1.56 to 1.61 GHz (input_reflection) | at most -8 dB | s11 | -15.8 dB | -15.5 dB (ss_cold) | -15.3 dB | -15.1 dB (ss_cold) |
-| Offset after calibration, 10 samples a corner (offset_calibrated) | at most 3 mV | offset | not run | not run | 1.05 mV worst of 10 | 1.30 mV (ff_hot, sample 7) |
-| Offset before calibration, printed (offset_uncalibrated) | none | offset | not run | not run | 2.35 mV worst of 10 | 2.94 mV (ff_hot, sample 2) |
-| Hold noise at 85 C, an estimate from .noise plus kT/C (hold_noise) | at most 300 uV | noise | 211 uV | 232 uV (ff_hot) | 200 uV | 218 uV (ff_hot) |
-| Calibration length (calibration_cycles) | at most 64 cycles | whole | 6 cycles | 6 cycles (tt) | 6 cycles | 6 cycles (tt) |
-| Supply power, bias input included (supply_power) | at most 0.9 mW at tt | whole | 0.376 mW | 0.450 mW (ff_hot) | 0.378 mW | 0.378 mW (tt) |
-| Amplifier gain in hold (amplifier_gain) | at least 12 dB | amp | 15.00 dB | 13.97 dB (ff_hot) | 15.03 dB | 13.99 dB (ff_hot) |
-| DAC span at the amplifier input (dac_span) | at least 15 mV | dac | 23.8 mV | 19.1 mV (ss_cold) | 23.8 mV | 19.1 mV (ss_cold) |
-| Conversion gain at a 40 MHz clock (stretch) (conversion_gain_40mhz), 64 fitted cycles in that run, 32 in CI | at least 0 dB | whole40 | not run | not run | 11.77 dB | 10.71 dB (ff_hot) |
-| Amplifier input capacitance with Miller (amplifier_input_capacitance) | at most 100 fF | amp | 92.1 fF | 93.3 fF (ss_cold) | 86.4 fF | 88.1 fF (ss_cold) |
-| Input pair source-drain voltage in hold (pair_headroom) | at least 0.15 V | amp | 0.458 V | 0.346 V (ff_hot) | 0.457 V | 0.344 V (ff_hot) |
-| Trim move at the end of the search (dac_centre_step) | 0.3 to 0.7 LSB | dac | 0.54 LSB | 0.53 to 0.55 LSB | 0.54 LSB | 0.53 to 0.55 LSB |
-
-The model's rows, from the model bench of the same sign-off run, at tt and at its worst corner:
+The tables give each row at tt and at its worst corner of tt, ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 85 C), the noise row at 85 C. Every figure comes from `signoff run signoff/awasub.toml` on commit 9475985, 2026-12-21, all six leaves extracted, with mismatch on the offset and comparator rows.
 
 | Row | Limit | Bench | tt | Worst corner |
 |---|---|---|---|---|
-| Model against transistors on conversion gain (model_agreement) | at most 0.5 dB | model | 0.041 dB | 0.041 dB (tt) |
-| Model HD3 at -10 dBm (stretch) (model_hd3) | at most -45 dBc | model | -21.1 dBc, missed | -17.4 dBc (ss_cold), missed |
-
-The calibration logic's rows, from the same sign-off run. They simulate no circuit corner: the logic bench runs RTL, and the flow times its own slow and fast corners with a 5 % derate at 40 MHz.
-
-| Row | Limit | Bench | Figure |
-|---|---|---|---|
-| Self-checking bench of awasub_cal around the model, 69 cases (logic_bench) | 0 failures | logic | 0 failures |
-| Outputs unknown after reset in Icarus (logic_reset) | 0 outputs | logic | 0 outputs |
-| Worst setup slack, routed, slow and fast corners (flow_setup_slack) | at least 0 ns | flow | 2.87 ns (slow corner) |
-| Worst hold slack, routed, slow and fast corners (flow_hold_slack) | at least 0 ns | flow | 0.128 ns (fast corner) |
-| Violations after detailed routing (flow_route_violations) | 0 | flow | 0 |
-
-The clock generator, the comparator and the search logic in d_cosim have benches of their own that hold no drawn block, so their rows have one set of figures, from the same sign-off run:
-
-| Row | Limit | Bench | tt | Worst corner |
-|---|---|---|---|---|
-| Hold gap (clkgen_hold_gap) | at least 200 ps | clkgen | 419 ps | 313 ps (ff_hot) |
-| rst falls after trk (clkgen_reset_order) | at least 0 ps | clkgen | 156 ps | 111 ps (ff_hot) |
-| Latch window (clkgen_latch_window) | at least 300 ps | clkgen | 871 ps | 696 ps (ff_hot) |
-| Track gap (clkgen_track_gap) | at least 200 ps | clkgen | 637 ps | 456 ps (ff_hot) |
-| Comparator decision margin before hld falls (latch_decision_margin) | at least 0 ps | clkgen | 446 ps | 403 ps (ff_hot) |
+| Conversion gain at 4.58 MHz IF (conversion_gain) | at least 0 dB | whole | 11.35 dB | 10.28 dB (ff_hot) |
+| Held IF SNDR of the sine fit (if_sndr) | at least 30 dB | whole | 62.2 dB | 55.4 dB (ss_cold) |
+| Track bandwidth from the pins (track_bandwidth) | at least 2.0 GHz | track | 7.66 GHz | 4.64 GHz (ss_cold) |
+| Input reflection, 1.56 to 1.61 GHz (input_reflection) | at most -8 dB | s11 | -15.2 dB | -15.1 dB (ss_cold) |
+| Offset after calibration, 10 samples a corner (offset_calibrated) | at most 3 mV | offset | 0.92 mV worst of 10 | 1.20 mV (ff_hot, sample 7) |
+| Offset with zero trim, printed (offset_uncalibrated) | none | offset | 0.66 mV worst of 10 | 0.92 mV (ff_hot, sample 9) |
+| Hold noise at 85 C, an estimate from .noise plus kT/C (hold_noise) | at most 300 uV | noise | 197 uV | 214 uV (ff_hot) |
+| Calibration length (calibration_cycles) | at most 64 cycles | whole | 6 cycles | 6 cycles (tt) |
+| Supply power, bias input included (supply_power) | at most 0.9 mW at tt | whole | 0.379 mW | 0.379 mW (tt) |
+| Amplifier gain in hold (amplifier_gain) | at least 12 dB | amp | 15.02 dB | 14.00 dB (ff_hot) |
+| DAC span at the amplifier input (dac_span) | at least 15 mV | dac | 23.8 mV | 19.1 mV (ss_cold) |
+| Conversion gain at a 40 MHz clock (stretch) (conversion_gain_40mhz), 32 fitted cycles | at least 0 dB | whole40 | 11.54 dB | 10.53 dB (ff_hot) |
+| Amplifier input capacitance with Miller (amplifier_input_capacitance) | at most 100 fF | amp | 86.2 fF | 87.8 fF (ss_cold) |
+| Input pair source-drain voltage in hold (pair_headroom) | at least 0.15 V | amp | 0.458 V | 0.346 V (ff_hot) |
+| Trim move at the end of the search (dac_centre_step) | 0.3 to 0.7 LSB | dac | 0.54 LSB | 0.53 to 0.55 LSB |
+| Model against transistors on conversion gain (model_agreement) | at most 0.5 dB | model | 0.058 dB | 0.058 dB (tt) |
+| Model HD3 at -10 dBm (stretch) (model_hd3) | at most -45 dBc | model | -21.1 dBc, missed | -17.3 dBc (ss_cold), missed |
+| Hold gap (clkgen_hold_gap) | at least 200 ps | clkgen | 581 ps | 422 ps (ff_hot) |
+| rst falls after trk (clkgen_reset_order) | at least 0 ps | clkgen | 157 ps | 111 ps (ff_hot) |
+| Latch window (clkgen_latch_window) | at least 300 ps | clkgen | 1114 ps | 892 ps (ff_hot) |
+| Track gap (clkgen_track_gap) | at least 200 ps | clkgen | 643 ps | 450 ps (ff_hot) |
+| Comparator decision margin before hld falls (latch_decision_margin) | at least 0 ps | clkgen | 561 ps | 520 ps (ss_cold) |
 | Comparator errors, 1 mV of either sign (latch_errors) | 0 | latch | 0 errors | 0 errors (tt) |
-| Comparator offset, 10 samples a corner (latch_offset) | at most 4.5 mV | latch | 2.38 mV worst of 10 | 3.62 mV (ff_hot, sample 7) |
+| Comparator offset, 10 samples a corner (latch_offset) | at most 4.5 mV | latch | 2.38 mV worst of 10 | 3.38 mV (ff_hot, sample 8) |
 | Search logic in d_cosim ends on the expected code (calibration_logic_cosim) | 0 codes | cal | 0 codes | 0 codes (tt) |
 
-The drawn core rows are also judged on their own in signoff/core.toml: track_bandwidth at least 2 GHz on the drawn sampler and amplifier_gain at least 12 dB on the drawn amplifier, both met at the three corners in `signoff run signoff/core.toml` on commit 0ef53ba, 2026-12-21 (track bandwidth 4.68 GHz at ss_cold to 9.58 GHz, amplifier gain 13.99 dB at ff_hot to 15.72 dB), with DRC and LVS clean and the layout fault pair_gate_via caught by LVS. The short benches were also run outside CI at four crossing corners, every row met (doc/crossings.rst), and the offset bench with 30 samples at ff_hot gives mean plus three sigma of 2.21 mV (doc/offset_spread.rst).
+The comparator rows are judged at the common mode that the circuit holds on outp and outn late in hold, 0.391 to 0.401 V over the corners, which the latch and clkgen benches take from a run of the sampler without its logic. `make latch-sweep` runs the comparator from 0.30 to 0.45 V (doc/latch_sweep.rst). The untrimmed offset is taken at zero trim from the search's own first holds (datasheet, section Performance).
+
+The calibration logic's rows simulate no circuit corner: the logic bench runs RTL, and the flow times its own slow and fast corners with a 5 % derate at 40 MHz. In the same run: 69 cases of the self-checking bench with 0 failures (logic_bench), 0 unknown outputs after reset in Icarus (logic_reset), setup slack 2.87 ns at the slow corner (flow_setup_slack), hold slack 0.128 ns at the fast corner (flow_hold_slack) and 0 violations after detailed routing (flow_route_violations).
+
+Each leaf's own rows, on its extraction, from `signoff run signoff/core.toml` and `signoff run signoff/blocks.toml` on commit 9475985, 2026-12-21, both SIGNOFF PASS with DRC and LVS clean:
+
+| Leaf | Row | Limit | Figures over tt, ss_cold, ff_hot |
+|---|---|---|---|
+| awasub_sampler | track_bandwidth | at least 2 GHz | 4.64 to 9.52 GHz |
+| awasub_oos_amp | amplifier_gain | at least 12 dB | 13.99 to 15.71 dB |
+| awasub_trim_dac | dac_span | at least 15 mV | 19.10 to 28.61 mV |
+| awasub_latch | latch_offset, 10 samples a corner | at most 4.5 mV | 3.38 mV worst (ff_hot, sample 8) |
+| awasub_clkgen | clkgen_hold_gap | at least 200 ps | 422 to 865 ps |
+| awasub_bias | bias_vcm | 0.12 to 0.20 V | 0.166 to 0.171 V |
+| awasub_bias | bias_vref2 | 0.25 to 0.36 V | 0.331 to 0.340 V |
+| awasub_bias | bias_tail_current | 160 to 250 uA | 186 to 226 uA |
+| awasub_bias | bias_sink_current | 80 to 100 uA | 91 to 95 uA |
+
+Every differential pair of the drawn leaves agrees within 1 % or 0.1 fF in the extraction (`make balance`, doc/layout.rst), and each leaf has a view for the chip with the kit's metal fill-exclusion layers (`make chip-drc`). Both run in CI.
 
 ![Drawn core: awasub_sampler (left) and awasub_oos_amp (right), made by scripts/layout_png.py from build/gds](doc/awasub_core_layout.png)
 
-Four planted faults are caught, each a patch that signoff applies to a copy: bias_diode_length (the bias diode drawn at half the length of the sinks that copy it, caught by amplifier_gain), dac_unit_length (the DAC units drawn at twice their length, caught by dac_span), cal_comp_sense (the search logic's comparator sense swapped, caught by logic_bench) in awasub.toml, and pair_gate_via (a via left out of the input pair's gate strap, caught by LVS) in core.toml.
+Four planted faults are caught, each a patch that signoff applies to a copy: bias_diode_length (the bias diode drawn at half the length of the sinks that copy it, in the schematic and the layout script, caught by amplifier_gain), dac_unit_length (the DAC units drawn at twice their length, schematic and layout script, caught by dac_span), cal_comp_sense (the search logic's comparator sense swapped, caught by logic_bench) in awasub.toml, and pair_gate_via (a via left out of the input pair's gate strap, caught by LVS) in core.toml. The two circuit faults rebuild the layouts with `make layout`.
+
+Outside CI, with the six leaves extracted: `make crossings` @CROSSINGS@, `make offset-spread` @SPREAD@, `make latch-sweep`, `make vcm-settle` and `make tone-search` (datasheet, section Calibration at power-up).
 
 `signoff/pending` is empty. CI prints it all the same.
 
-The whole `.ci/run` on a fresh clone of commit 9ac9b8a, with an empty HOME and nothing else running, ended "5 passed, 0 failed" in 31.9 minutes on eight cores, both configurations SIGNOFF PASS (2026-12-21). Its figures are the same as those in the tables, and its 40 MHz bench, with 32 fitted cycles, gave 11.77, 12.33 and 10.71 dB. The longest run of each bench in it, with up to eight runs side by side: whole 26.8 min, whole40 7.9 min, model 7.6 min, offset 3.0 min a sample (30 samples), clkgen 2.4 min, flow 2.0 min, logic 1.4 min, noise 1.1 min, and under 15 s for latch, cal, dac, amp, s11 and track. The whole benches are the critical path.
+@CI_RESULTS@
 
 ## Use
 
@@ -91,29 +89,33 @@ Run the main bench (the whole circuit with its logic) at the typical corner:
 
     make whole
 
+It builds the co-simulation library and the six layouts first. On a fresh clone it took 11.8 minutes on one core (11.1 CPU minutes, 2026-12-21, commit 9475985), almost all of it in the transient of 76 clock cycles.
+
 Run the tests:
 
     make test
 
-`make bench BENCH=amp CORNER=ss_cold` runs any other bench at one corner, for example `make bench BENCH=model` (the model against its transistor reference), `make bench BENCH=logic` (the search logic around the model, and its reset test) or `make bench BENCH=flow` (the logic through OpenROAD). `make layout` draws the two core leaves into build/gds, `make layout-png` redraws the pictures in doc/, `make crossings` runs the short benches at the crossing corners and `make offset-spread` the offset bench with 30 samples at ff_hot, both outside CI. `make model-records` runs the model's records (gain across the band, gain and HD3 against level, SNR against clock jitter, the 40 MHz mode) into build/records. `make datasheet-table` and `make plots` remake the datasheet's row table and plots in doc/ from a sign-off run in build/signoff/awasub, the records and the offset spread.
+`make bench BENCH=amp CORNER=ss_cold` runs any other bench at one corner, for example `make bench BENCH=model` (the model against its transistor reference), `make bench BENCH=logic` (the search logic around the model, and its reset test) or `make bench BENCH=flow` (the logic through OpenROAD), and `make bench CONFIG=signoff/blocks.toml BENCH=bias` a bench of another configuration. Both targets build what they simulate. `make layout` draws the six leaves into build/gds and their chip views with fill exclusion into build/gds/chip, `make balance` prints the extracted capacitance of every differential pair, `make chip-drc` runs the kit's DRC on the chip views and `make layout-png` redraws the pictures in doc/.
 
-`.ci/run` is the CI script. It installs the Debian packages it needs, builds the co-simulation library and the layouts, runs `make test`, then `signoff run` on each configuration in `signoff/` (awasub.toml for the whole sampler, core.toml for the drawn core), prints `signoff/pending` and ends with a line of the form `N passed, N failed`. The model and logic benches build their Verilator and Icarus simulations from source inside the sign-off run.
+Outside CI, `make crossings` runs the short benches at the crossing corners, `make offset-spread` the offset bench with 30 samples at ff_hot, `make latch-sweep` the comparator over input common modes of 0.30 to 0.45 V, `make vcm-settle` the settling of vcm at power-up against the coupling capacitance and `make tone-search` the search with a tone on the pins. `make model-records` runs the model's records (gain across the band, gain and HD3 against level, SNR against clock jitter, the 40 MHz mode) into build/records. `make datasheet-table` and `make plots` remake the datasheet's row table and plots in doc/ from a sign-off run in build/signoff/awasub, the records and the offset spread.
+
+`.ci/run` is the CI script. It installs the Debian packages it needs, builds the co-simulation library and the layouts, checks the pair balance and the chip views' DRC, runs `make test`, then `signoff run` on each configuration in `signoff/` (awasub.toml for the whole sampler, core.toml and blocks.toml for the drawn leaves), prints `signoff/pending` and the CPU minutes of each step and of the whole run, and ends with a line of the form `N passed, N failed`. The model and logic benches build their Verilator and Icarus simulations from source inside the sign-off run.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and `ngspice vlnggen`, Verilator 5 and Icarus Verilog (the model, the logic bench and the reset test), OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME` and Yosys (the logic's flow), Magic, Netgen and KLayout (for the layouts and their checks), the IHP SG13G2 PDK under `$PDK_ROOT`, tclsh 8.6 with tcllib, GNU make, KLayout's Python module in `$PYTHON_EXE` for the layout pictures, Debian's gnuplot-nox for the datasheet plots, and `signoff`, the sign-off command installed on the machine. `signoff run signoff/awasub.toml` judges every row of the specification. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with XSPICE and `ngspice vlnggen`, Verilator 5 and Icarus Verilog (the model, the logic bench and the reset test), OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME` and Yosys (the logic's flow), Magic, Netgen and KLayout (for the layouts and their checks), the IHP SG13G2 PDK under `$PDK_ROOT`, tclsh 8.6 with tcllib, GNU make, KLayout's Python module in `$PYTHON_EXE` for the chip views and the layout pictures, Debian's gnuplot-nox for the datasheet plots, and `signoff`, the sign-off command installed on the machine. `signoff run signoff/awasub.toml` judges every row of the specification. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block, and the levels awasub_core, awasub_analog (the sampler without its logic) and awasub_top |
-| layout/ | Magic scripts that draw awasub_sampler and awasub_oos_amp |
+| cells/ | one SPICE subcircuit a block, the estimated wiring between the leaves, and the levels awasub_core, awasub_analog (the sampler without its logic) and awasub_top |
+| layout/ | Magic scripts that draw the six leaves, and the configuration for the DRC of the chip views |
 | rtl/ | awasub_cal (the search) and its d_cosim wrapper |
 | model/ | the real-number model of the sampler and its typical figures |
-| benches/ | ngspice testbenches, the model's transistor reference, the SystemVerilog testbenches of the model and the logic, their shared fixtures, and the crossings and offset-spread configurations |
+| benches/ | ngspice testbenches, the model's transistor reference and hold steps, the SystemVerilog testbenches of the model and the logic, their shared fixtures, and the configurations of the records outside CI |
 | flow/ | the OpenROAD flow's configuration, constraints and track grid for awasub_cal |
-| scripts/ | the sine fit, the whole benches' post script, the model, logic and flow benches, the model records, the datasheet table and plots (Tcl and gnuplot), and the layout pictures (KLayout Python) |
+| scripts/ | the sine fit, the whole benches' post script, the model, logic and flow benches, the comparator benches at the held common mode, the model records, the datasheet table and plots (Tcl and gnuplot), the pair capacitance sums, and the chip views and layout pictures (KLayout Python) |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | unit tests of the scripts, their cases, and the planted faults |
-| doc/ | datasheet, design review, design notes, model records, crossings, offset spread and layout |
+| doc/ | datasheet, design review, design notes, model records, crossings, offset spread, comparator sweep and layout |

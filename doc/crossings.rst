@@ -10,8 +10,7 @@ crossing corners, outside CI, against the same limits as signoff.
 
 The corners, benches and rows are kept in ``benches/crossings.toml``. It
 must stay out of ``signoff/``, because CI runs every configuration there.
-The sampler and the OOS amplifier are simulated from their Magic
-extraction, as in CI, and the other cells from their schematics.
+All six leaves are simulated from their Magic extraction, as in CI.
 
 Corners
 -------
@@ -59,18 +58,20 @@ The run is started from the project root with::
 which builds the layout and the co-simulation library if needed and then
 calls::
 
-   signoff sim benches/crossings.toml track s11 amp dac clkgen latch -j 4 --out build/crossings
+   signoff sim benches/crossings.toml track s11 amp dac clkgen latch bias -j 4 --out build/crossings
 
 The command exits non-zero when a row misses or a run gives no figure.
 The decks, logs and ``spec/table.md`` are left in ``build/crossings``,
-which is not committed. The run takes about 7 minutes on four cores.
+which is not committed. The run takes about 2 minutes on four cores.
 
 Results
 -------
 
-The figures below come from ``make crossings`` started on Mon Dec 21
-01:37:02 UTC 2026 on the circuits and layouts of commit b0b435a. Every row meets its limit at every
-crossing corner.
+The figures below come from ``make crossings`` on commit 044027a
+(2026-12-21, 10:55 UTC), with all six leaves extracted. Every row meets
+its limit at every crossing corner but two windows of the bias, both at
+fast_wcs, which are listed below. The comparator was driven at the
+common mode that the circuit holds there: 0.391, 0.366, 0.325 and 0.480 V.
 
 .. list-table::
    :header-rows: 1
@@ -85,38 +86,38 @@ crossing corner.
    * - track_bandwidth
      - track.bw_ghz
      - at least 2 GHz
-     - 4.68
-     - 6.95
-     - 6.23
-     - 7.77
+     - 4.64
+     - 6.89
+     - 6.16
+     - 7.73
    * - input_reflection
      - s11.s11_db
      - at most -8 dB
-     - -15.10
-     - -15.54
-     - -15.71
-     - -14.72
+     - -15.09
+     - -15.51
+     - -15.68
+     - -14.70
    * - amplifier_gain
      - amp.gain_db
      - at least 12 dB
-     - 15.71
+     - 15.70
      - 13.81
-     - 14.72
+     - 14.71
      - 14.91
    * - amplifier_input_capacitance
      - amp.cin_ff
      - at most 100 fF
-     - 88.1
-     - 82.4
-     - 83.6
-     - 88.7
+     - 87.8
+     - 82.2
+     - 83.4
+     - 88.5
    * - pair_headroom
      - amp.vsd_pair
      - at least 0.15 V
-     - 0.573
-     - 0.382
-     - 0.566
-     - 0.335
+     - 0.575
+     - 0.384
+     - 0.567
+     - 0.337
    * - dac_span
      - dac.span_mv
      - at least 15 mV
@@ -134,38 +135,38 @@ crossing corner.
    * - clkgen_hold_gap
      - clkgen.gap_hold_ps
      - at least 200 ps
-     - 599.9
-     - 442.2
-     - 617.5
-     - 304.0
+     - 865.4
+     - 601.1
+     - 883.1
+     - 413.2
    * - clkgen_reset_order
      - clkgen.gap_rst_ps
      - at least 0 ps
-     - 247.5
-     - 149.7
-     - 227.4
-     - 120.7
+     - 249.5
+     - 150.1
+     - 229.5
+     - 120.9
    * - clkgen_latch_window
      - clkgen.latch_window_ps
      - at least 300 ps
-     - 1179.0
-     - 959.6
-     - 1177.7
-     - 696.6
+     - 1487.9
+     - 1229.0
+     - 1486.7
+     - 892.7
    * - clkgen_track_gap
      - clkgen.gap_track_ps
      - at least 200 ps
-     - 1027.3
-     - 628.9
-     - 1023.1
-     - 457.7
+     - 1065.6
+     - 627.4
+     - 1061.5
+     - 451.5
    * - latch_decision_margin
      - clkgen.decision_margin_ps
      - at least 0 ps
-     - 491.0
-     - 527.1
-     - 488.2
-     - 402.6
+     - 519.8
+     - 684.1
+     - 614.2
+     - 516.3
    * - latch_errors
      - latch.latch_errors
      - at most 0
@@ -173,14 +174,56 @@ crossing corner.
      - 0
      - 0
      - 0
+   * - bias_vcm
+     - bias.vcm_v
+     - 0.12 to 0.20 V
+     - 0.171
+     - 0.155
+     - 0.141
+     - 0.202 (missed)
+   * - bias_vref2
+     - bias.vref2_v
+     - 0.25 to 0.36 V
+     - 0.339
+     - 0.309
+     - 0.279
+     - 0.402 (missed)
+   * - bias_tail_current
+     - bias.tail_ua
+     - 160 to 250 uA
+     - 186.1
+     - 199.0
+     - 186.1
+     - 225.5
+   * - bias_sink_current
+     - bias.sink_ua
+     - 80 to 100 uA
+     - 91.0
+     - 94.7
+     - 91.0
+     - 94.7
 
 The smallest margins are the amplifier gain at fast_hot_low (1.8 dB above
-its limit), the amplifier input capacitance at fast_wcs (11.3 fF under
+its limit), the amplifier input capacitance at fast_wcs (11.5 fF under
 it) and the DAC span at slow_bcs (18.9 mV against 15 mV). The clock rows
 are all closest to their limits at fast_wcs, where the hold gap keeps
-104 ps above its 200 ps. The gap is about 40 ps shorter than in the
-first runs, because the clkgen bench now carries the 30 fF of rst wiring
-inside the drawn amplifier.
+213 ps above its 200 ps. The drawn clock generator's own wiring slows its
+hold delay, so the gaps are longer than in the run of release 0.2.
+
+Bias windows at fast_wcs
+------------------------
+
+vcm and vref2 are the mirrored currents times rppd, so they follow the
+resistors' corner. At fast_wcs the resistors are at their high end and
+vcm reads 0.202 V against the window's 0.20 V and vref2 0.402 V against
+0.36 V. Both upper bounds stand for the slow transistors: above 0.20 V
+the input pair's headroom at ss_cold falls under 40 mV, and above 0.36 V
+the held common mode leaves the comparator's swept range. At fast_wcs the
+transistors are fast, the pair keeps 0.337 V (pair_headroom) and the
+comparator, driven at the 0.480 V that the circuit holds there, makes no
+error and leaves 516 ps of decision margin. The misses are listed here and
+not mended. The design change that would remove them is a vcm and vref2
+set by a resistor ratio rather than by a current into one resistor.
 
 DAC bench at the slow corners
 -----------------------------

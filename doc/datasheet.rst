@@ -184,13 +184,41 @@ against a limit of 64. Nothing flags a search that a tone on the pins
 has disturbed, because cal_done rises on time whatever the comparator
 decided. The comparator reads the held tone as offset, and one code
 step is about 6.6 mV at the ADC input (1.7 mV at the pins), so the RF
-input must stay well below -50 dBm while cal_en is high:
+input must stay at -60 dBm or below while cal_en is high. The table gives
+the code that the search ends on with a tone at 1575.42 MHz on the pins
+through reset and the search, and the held offset at the ADC input once
+the tone is gone, over four phases of the tone against the clock (``make
+tone-search`` on commit 9475985, tt, no mismatch).
 
-@TONE_TABLE@
+.. list-table::
+   :header-rows: 1
 
-A tone at -30 dBm (52 mV held) leaves the trim up to @TONE_WORST@ off, at the ADC
-input. Repeat the search with the LNA muted if it may have run with a
-signal present.
+   * - Tone during the search
+     - Final code
+     - Held offset at the ADC input
+   * - none
+     - 15
+     - -1.14 mV
+   * - -60 dBm
+     - 15
+     - -1.14 mV
+   * - -50 dBm
+     - 14 to 16
+     - -7.6 to +5.5 mV
+   * - -40 dBm
+     - 14 to 17
+     - -7.6 to +12.0 mV
+   * - -30 dBm
+     - 14 to 17
+     - -7.6 to +12.0 mV
+   * - -10 dBm
+     - 7 to 24
+     - -53.3 to +57.6 mV
+
+A tone at -30 dBm leaves up to 12.0 mV at the ADC input, about 3.1 mV at
+the pins with the DC gain of 3.85 at tt, more than the 3 mV that the
+calibrated offset may have. Repeat the search with the LNA muted if it
+may have run with a signal present.
 
 Performance
 -----------

@@ -13,7 +13,8 @@ ff_hot, unless a scratch run is named. Figures in the two later tables
 are from the sign-off run of 2026-12-21 (.ci/run on a fresh clone, commit
 1d3cdfd), with the core extracted, unless another run is named. The model
 figures of DR8 and DR13 are from the sign-off run of awasub.toml on commit
-ad1c1ad (2026-12-21), which ended SIGNOFF PASS.
+ad1c1ad (2026-12-21), which ended SIGNOFF PASS. The last two tables cover
+release 0.4 and name their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -237,3 +238,187 @@ where a figure looked wrong.
      - make offset-spread runs 30 samples at ff_hot outside CI. Mean
        plus three sigma is 2.21 mV against 3 mV (run of 2026-12-21, 03:02).
      - doc/offset_spread.rst
+
+Review of releases 0.2 and 0.3
+------------------------------
+
+A fresh-clone CI run of release 0.3, its netlists, benches, layout
+scripts, model and datasheet, and five cases of the whole circuit at tt
+that no bench visits were read and run against the specification. Each
+finding was repaired in release 0.4. Figures in this table are from
+``signoff run`` of awasub.toml, blocks.toml and core.toml on commit
+9475985 (2026-12-21), with all six leaves extracted, unless another run
+is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 5 30 19
+
+   * - Id
+     - Failing case
+     - Sev.
+     - Fix, or the reason for none
+     - Covered by
+   * - R3
+     - ``make whole`` on a fresh clone stopped after 20 s, because the
+       whole and bench targets built the co-simulation but not the
+       layouts that the benches extract.
+     - B
+     - Every target that simulates depends on ``layout`` and ``cosim``.
+       On a fresh clone ``make whole`` built both and ran the whole
+       bench at tt in 11.8 minutes (README, section Use).
+     - ``make whole`` on a fresh clone of commit 9475985
+   * - R4
+     - In hold, outp and outn sit at about 0.39 to 0.40 V, because the
+       DAC current enters ap and an in hold only, while the latch and
+       clkgen benches drove the comparator at 0.30 V.
+     - B
+     - The DAC keeps its dump in track. The latch and clkgen benches are
+       now command benches that first run the sampler without its logic
+       through one track and one hold of the search (benches/held_cm.sp)
+       and then drive the comparator at the common mode it holds there,
+       0.391 to 0.401 V over the corners. A sweep of 0.30 to 0.45 V is recorded
+       (doc/latch_sweep.rst). At the held common mode the latch's fine
+       staircase needed one change (design notes).
+     - latch and clkgen benches in awasub.toml and blocks.toml, rows
+       latch_offset, latch_errors, latch_decision_margin; make latch-sweep
+   * - R5
+     - The model bench fitted k and alpha on the same reference run that
+       model_agreement compares with.
+     - A
+     - k and alpha come from DC hold steps of their own
+       (benches/model_steps.sp: six levels at the pins, code 16, strobe
+       gated, ADC load). The reference's own fits are printed beside them
+       as reference_k_share and reference_alpha. k from the steps is 0.846, 0.853 and 0.838 at tt, ss_cold and ff_hot,
+       against 0.844, 0.842 and 0.839 from the reference, and alpha 0.792,
+       0.798 and 0.784 against 0.793, 0.800 and 0.785. model_agreement
+       reads 0.058, 0.050 and 0.032 dB.
+     - model bench, row model_agreement
+   * - R6
+     - ``$realtime * 1e-9`` gave whole nanoseconds under Verilator 5.046,
+       so the model sampled at wrong instants for a clock whose edges fall
+       between nanoseconds.
+     - A
+     - ``$realtime / 1e9`` in the model and its testbench. The unit test
+       at a 19.37 MHz clock fails on the old line (time-1.2) and passes
+       now. It also found the testbench writing the pins one sample late,
+       which is mended (design notes).
+     - tests/test_model_time.tcl in make test
+   * - R7
+     - offset_uncalibrated read mostly the reset code's own trim.
+     - C
+     - The untrimmed offset is taken at zero trim from the search's own
+       holds: the reset holds and the first trial (code 16 with the half
+       unit on either side) give one unit of trim, and the second trial
+       (16 units further) gives the held output for one unit. The reset
+       code's figure is printed beside it as offset_reset_code_mv.
+       The untrimmed offset is at most 0.66, 0.43 and 0.92 mV at tt,
+       ss_cold and ff_hot (10 samples each), against 2.03, 1.52 and
+       2.58 mV read at the reset code.
+     - offset bench, row offset_uncalibrated
+   * - R8
+     - The datasheet gave vcm as 0.15 V and the held common mode as
+       vref2, 0.25 to 0.35 V, and HD3 at -10 dBm came from two input
+       amplitudes.
+     - C
+     - The datasheet gives vcm, vref2 and the held common mode from the
+       bias and latch benches of the named runs. HD3 at -10 dBm is taken
+       at ten times the pins amplitude that the transistor reference
+       measures at -30 dBm, both available from the 100 ohm source, in the
+       model bench and the model records alike. Both give -21.1 dBc at tt (make model-records on commit
+       044027a).
+     - bias bench in blocks.toml; latch bench; model bench and make
+       model-records
+   * - R9
+     - The drawn core's pairs differed by up to 2.2 fF (ap against an),
+       and the lower load rings reached vss through the substrate only.
+     - C
+     - Crossed rails for the pair and sink drains, one gp riser with a
+       bridge, equal sampler buses with one outer and one inner bar a net,
+       and the rings tied on Metal1. Every pair of the six leaves is
+       within 1 % or 0.1 fF (doc/layout.rst, section Extracted
+       capacitance).
+     - make balance, run by CI
+   * - R10
+     - Neither core leaf carried the kit's fill-exclusion layers.
+     - B
+     - Each leaf lists the boxes to keep free of fill, and the chip views
+       in build/gds/chip carry them on the metal nofill layers. Activ and
+       GatPoly nofill are left out, because Magic reads them as
+       obstructions that break LVS, and the extracted GDS stays without
+       any, because Magic reads the metal ones back as obstruction layers
+       that capture the wiring capacitance (doc/layout.rst, section Fill
+       exclusion).
+     - make chip-drc, run by CI
+   * - R11
+     - With a tone on the pins during the search the code follows the
+       tone's phase, and cal_done gives no sign of it.
+     - B
+     - The rule is stated in the datasheet with the figures of a bench
+       case, which the design keeps: with a tone through reset and the search at tt the code ends
+       on 15, as with no tone, at -60 dBm, on 14 to 17 at -30 dBm and on
+       7 to 24 at -10 dBm, over four phases. The RF input must stay at
+       -60 dBm or below while cal_en is high (datasheet, section
+       Calibration at power-up).
+     - make tone-search
+   * - R12
+     - With 100 pF of coupling vcm settles through the 7.5 kohm branch
+       for microseconds after power-up.
+     - C
+     - The datasheet's power-up sequence gives the settling time against
+       the coupling capacitance: within 1 mV of its final value 0.65 us
+       after the supply ramp with 10 pF, 7.5 us with 100 pF and 77 us with
+       1 nF at tt, 6.7 to 8.3 us with 100 pF over the corners.
+     - make vcm-settle
+
+Review of the plan for the drawn blocks and the I/Q output
+----------------------------------------------------------
+
+The plan for the four drawn leaves and the I/Q output was read against
+the specification, the built netlists and the sign-off manual. Release
+0.4 covers DR18. DR15 to DR17 concern the I/Q output of release 0.5,
+which is not built yet, so no run covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 5 30 19
+
+   * - Id
+     - Failing case
+     - Sev.
+     - Fix, or the reason for none
+     - Covered by
+   * - DR15
+     - Image rejection defined from the L1 tone's own leak misses the
+       image bands' leak onto L1, and the nearest images are 1584.58 and
+       1564.58 MHz.
+     - A
+     - The plan takes the rejection at the nearest images from g and
+       delta of the L1 run, with one image-tone run outside CI.
+     - not built (release 0.5)
+   * - DR16
+     - A 5-bit inverter delay line cannot reach 158.69 ps at ff_hot and
+       keep a 3 ps half step at ss_cold.
+     - A
+     - A 6-bit qcode or a fixed RC part, range 158.69 plus or minus 20 ps
+       with mismatch, step at most 6 ps.
+     - not built (release 0.5)
+   * - DR17
+     - Two d_cosim instances of one Verilator library share the shim's
+       record of the last outputs and hide each other's changes.
+     - A
+     - One logic block with both searches in one d_cosim instance.
+     - not built (release 0.5)
+   * - DR18
+     - CI took 206 CPU minutes, and a machine of the project may have 2
+       cores against CI's 120 minutes.
+     - B
+     - .ci/run prints the CPU minutes of each step and of the run. The
+       whole benches take a 50 ps step ceiling throughout (a 12.5 ps run
+       shows that the SNDR differences are numerical, design notes), the
+       offset bench runs 11 cycles in place of 16, the clkgen bench takes
+       a 10 ps ceiling in place of 2 ps and the model reference 50 ps.
+       The sign-off runs of commit 9475985 took 99.9 CPU minutes for
+       awasub.toml, 10.3 for blocks.toml and 0.4 for core.toml, run side
+       by side. The fresh-clone CI run of release 0.3 took 206 in all.
+     - .ci/run on a fresh clone

@@ -11,7 +11,7 @@ typical corner's figures (model/awasub_figures.svh, from the model bench
 at tt). ``make model-records`` writes them to build/records.
 
 Every model figure on this page is from ``make model-records`` on commit
-@REC@, 2026-12-21, with the typical figures of the sign-off run of
+044027a, 2026-12-21, with the typical figures of the sign-off run of
 awasub.toml on commit 9475985. The gain and SNR are sine fits of the held
 samples, as in the whole bench. The input level is the power available
 from the 100 ohm differential source, and the model is driven with the

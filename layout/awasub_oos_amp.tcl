@@ -1,5 +1,7 @@
 # awasub_oos_amp layout, mirrored about x = 0, with sp and sn at the bottom and outp and outn at the top
 
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 # Magic writes rppd without EXTBlock (111/0), so we write the two blocks as a small GDS of our
 # own and read it back read-only, which copies it unchanged into the output.
 proc gds_record {code {data ""}} {
@@ -59,30 +61,6 @@ proc place {name gen x y {orient 0} args} {
     getcell $def $orient child 0 0
     identify $name
     select clear
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Via of one cut centred at x y, long side along dir (h or v)
-proc via {type x y {dir v}} {
-    if {$dir eq "v"} {
-        rect $type [expr {$x - 0.13}] [expr {$y - 0.145}] [expr {$x + 0.13}] [expr {$y + 0.145}]
-    } else {
-        rect $type [expr {$x - 0.145}] [expr {$y - 0.13}] [expr {$x + 0.145}] [expr {$y + 0.13}]
-    }
-}
-
-# Stacked vias, each metal in between padded to its minimum area
-proc stack {x y vias} {
-    set pads {via1 m2 via2 m3 via3 m4 via4 m5}
-    foreach v [lrange $vias 0 end-1] {
-        set m [dict get $pads $v]
-        rect $m [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    }
-    foreach v $vias { via $v $x $y h }
 }
 
 proc pin {name layer x y} {

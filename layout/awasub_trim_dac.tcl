@@ -15,40 +15,12 @@ snap internal
 load awasub_trim_dac
 file delete -force awasub_trim_dac.nofill
 
-proc nofill {x1 y1 x2 y2} {
-    set file [open [cellname list self].nofill a]
-    puts $file "$x1 $y1 $x2 $y2"
-    close $file
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 proc place {cell name x y} {
     box values $x $y $x $y
     getcell $cell child 0 0
     identify $name
-}
-
-# Via of one cut centred at x y, long side along dir (h or v)
-proc via {type x y {dir v}} {
-    if {$dir eq "v"} {
-        rect $type [expr {$x - 0.13}] [expr {$y - 0.145}] [expr {$x + 0.13}] [expr {$y + 0.145}]
-    } else {
-        rect $type [expr {$x - 0.145}] [expr {$y - 0.13}] [expr {$x + 0.145}] [expr {$y + 0.13}]
-    }
-}
-
-# Stacked vias, each metal in between padded to its minimum area
-proc stack {x y vias} {
-    set pads {via1 m2 via2 m3 via3 m4 via4 m5}
-    foreach v [lrange $vias 0 end-1] {
-        set m [dict get $pads $v]
-        rect $m [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    }
-    foreach v $vias { via $v $x $y h }
 }
 
 # Row of substrate contacts from x1 to x2 centred on y, with its metal1

@@ -77,7 +77,7 @@ Every differential pair of the drawn leaves agrees within 1 % or 0.1 fF in the e
 
 Four planted faults are caught, each a patch that signoff applies to a copy: bias_diode_length (the bias diode drawn at half the length of the sinks that copy it, in the schematic and the layout script, caught by amplifier_gain), dac_unit_length (the DAC units drawn at twice their length, schematic and layout script, caught by dac_span), cal_comp_sense (the search logic's comparator sense swapped, caught by logic_bench) in awasub.toml, and pair_gate_via (a via left out of the input pair's gate strap, caught by LVS) in core.toml. The two circuit faults rebuild the layouts with `make layout`.
 
-Outside CI, with the six leaves extracted: `make crossings` @CROSSINGS@, `make offset-spread` @SPREAD@, `make latch-sweep`, `make vcm-settle` and `make tone-search` (datasheet, section Calibration at power-up).
+Outside CI, with the six leaves extracted: `make crossings` (every row met at the four crossing corners but the bias bench's vcm and vref2 windows at fast_wcs, listed with their reason in doc/crossings.rst), `make offset-spread` (30 samples at ff_hot, worst 1.72 mV, mean plus three sigma 1.93 mV, doc/offset_spread.rst), `make latch-sweep`, `make vcm-settle` and `make tone-search` (datasheet, section Calibration at power-up).
 
 `signoff/pending` is empty. CI prints it all the same.
 

@@ -168,11 +168,12 @@ coupling capacitors, so its settling time grows with them:
      - 70 us
 
 The times are counted from the end of a 1 us supply ramp (``make
-vcm-settle`` on commit 9475985, 2026-12-21), about 80 ns for each pF of
+vcm-settle`` on commit 4ef8aaa, 2026-12-21), about 80 ns for each pF of
 coupling. Until then the gain is about 0.1 dB low (design review,
-finding R12), so release rst_n once vcm has settled. Keep the RF input quiet (the LNA ahead of awasub switched
-off or muted) and release rst_n while clk is high. On the first falling clock edge the
-search starts with code 10000. On each later falling edge awasub_cal reads
+finding R12), so release rst_n once vcm has settled. Keep the RF input
+quiet (the LNA ahead of awasub switched off or muted) and release rst_n
+while clk is high. On the first falling clock edge the search starts with
+code 10000. On each later falling edge awasub_cal reads
 the comparator's decision on the previous hold and sets the next bit, MSB
 first. cal_done rises on the sixth falling edge after the release, the
 comparator's strobe stops, and the half unit of the DAC moves from an to

@@ -281,7 +281,8 @@ is named.
        (doc/latch_sweep.rst). At the held common mode the latch's fine
        staircase needed one change (design notes).
      - latch and clkgen benches in awasub.toml and blocks.toml, rows
-       latch_offset, latch_errors, latch_decision_margin; make latch-sweep
+       latch_offset, latch_errors, latch_decision_margin; make
+       latch-sweep on commit 9475985
    * - R5
      - The model bench fitted k and alpha on the same reference run that
        model_agreement compares with.
@@ -325,8 +326,8 @@ is named.
        bias and latch benches of the named runs. HD3 at -10 dBm is taken
        at ten times the pins amplitude that the transistor reference
        measures at -30 dBm, both available from the 100 ohm source, in the
-       model bench and the model records alike. Both give -21.1 dBc at tt (make model-records on commit
-       044027a).
+       model bench and the model records alike. Both give -21.1 dBc at
+       tt (make model-records on commit 044027a).
      - bias bench in blocks.toml; latch bench; model bench and make
        model-records
    * - R9
@@ -360,7 +361,7 @@ is named.
        7 to 24 at -10 dBm, over four phases. The RF input must stay at
        -60 dBm or below while cal_en is high (datasheet, section
        Calibration at power-up).
-     - make tone-search
+     - make tone-search on commit 9475985
    * - R12
      - With 100 pF of coupling vcm settles through the 7.5 kohm branch
        for microseconds after power-up.
@@ -369,7 +370,7 @@ is named.
        the coupling capacitance: within 1 mV of its final value 0.65 us
        after the supply ramp with 10 pF, 7.5 us with 100 pF and 77 us with
        1 nF at tt, 6.7 to 8.3 us with 100 pF over the corners.
-     - make vcm-settle
+     - make vcm-settle on commit 4ef8aaa
 
 Review of the plan for the drawn blocks and the I/Q output
 ----------------------------------------------------------

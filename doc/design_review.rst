@@ -419,7 +419,7 @@ which is not built yet, so no run covers them.
        shows that the SNDR differences are numerical, design notes), the
        offset bench runs 11 cycles in place of 16, the clkgen bench takes
        a 10 ps ceiling in place of 2 ps and the model reference 50 ps.
-       The sign-off runs of commit 9475985 took 99.9 CPU minutes for
-       awasub.toml, 10.3 for blocks.toml and 0.4 for core.toml, run side
-       by side. The fresh-clone CI run of release 0.3 took 206 in all.
+       The fresh-clone CI run of commit 8c6386e printed 116.6 CPU
+       minutes in all (awasub.toml 103.9, blocks.toml 11.5, core.toml
+       0.6), against 206 for release 0.3 without blocks.toml.
      - .ci/run on a fresh clone

@@ -79,9 +79,9 @@ Four planted faults are caught, each a patch that signoff applies to a copy: bia
 
 Outside CI, with the six leaves extracted: `make crossings` (every row met at the four crossing corners but the bias bench's vcm and vref2 windows at fast_wcs, listed with their reason in doc/crossings.rst), `make offset-spread` (30 samples at ff_hot, worst 1.72 mV, mean plus three sigma 1.93 mV, doc/offset_spread.rst), `make latch-sweep`, `make vcm-settle` and `make tone-search` (datasheet, section Calibration at power-up).
 
-`signoff/pending` is empty. CI prints it all the same.
+`signoff/pending` is empty, and CI prints "none" for it.
 
-@CI_RESULTS@
+The whole `.ci/run` on a fresh clone of commit 8c6386e, with an empty HOME and nothing else running, ended "8 passed, 0 failed" in 16.8 minutes on eight cores, all three configurations SIGNOFF PASS (2026-12-21). It printed 116.6 CPU minutes in all (user plus system): awasub.toml 103.9, blocks.toml 11.5, core.toml 0.6, and under 1 for the builds, the balance and chip DRC checks and the unit tests together. By that CPU time, a machine with two cores would need about an hour of the 120 minutes that CI gets. Its figures are the same as those in the tables, because no circuit or layout changed between commit 9475985 and 8c6386e (the layout scripts were refactored with the same geometry).
 
 ## Use
 

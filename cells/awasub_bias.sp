@@ -13,7 +13,7 @@ XMP0 pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1      ; unit for tail, DAC a
 
 * vcm branch
 XMP1 vcm pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2        ; 20 uA
-XRCM vcm vss vss rppd w=1u l=28.8u b=0                     ; 7.5 kohm gives 0.15 V, drawn as two 14.4 um segments
+XRCM vcm vss vss rppd w=1u l=28.8u b=0                     ; 7.5 kohm, 0.166 to 0.171 V over the corners (bias bench), drawn as two 14.4 um segments
 XCCM0 vcm vss cap_cmim w=18.2u l=18.2u                     ; 0.5 pF, four make the 2 pF that absorbs switch kicks from the sampler and M5/M6
 XCCM1 vcm vss cap_cmim w=18.2u l=18.2u
 XCCM2 vcm vss cap_cmim w=18.2u l=18.2u
@@ -21,7 +21,7 @@ XCCM3 vcm vss cap_cmim w=18.2u l=18.2u
 
 * vref2 branch
 XMP2 vref2 pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2      ; 20 uA
-XRR2 vref2 vss vss rppd w=1u l=57.6u b=0                   ; 15 kohm gives 0.3 V, drawn as four 14.4 um segments
+XRR2 vref2 vss vss rppd w=1u l=57.6u b=0                   ; 15 kohm, 0.331 to 0.340 V over the corners (bias bench), drawn as four 14.4 um segments
 XCR20 vref2 vss cap_cmim w=18.2u l=18.2u                   ; 0.5 pF, four make the 2 pF that absorbs M9/M10 reset charge
 XCR21 vref2 vss cap_cmim w=18.2u l=18.2u
 XCR22 vref2 vss cap_cmim w=18.2u l=18.2u

@@ -7,23 +7,15 @@
 
 source [file join [file dirname [file normalize [info script]]] model_common.tcl]
 
-proc require_env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set; this bench runs under signoff"
-    }
-    return $::env($name)
-}
-
 proc forced_cm {} {
-    foreach name {SIGNOFF_CM_FORCE SIGNOFF_cm_force} {
-        if {[info exists ::env($name)] && $::env($name) ne ""} {
-            if {![model::finite $::env($name)] || $::env($name) <= 0 || $::env($name) >= 1.0} {
-                error "cm_force = $::env($name) is not a common mode in V"
-            }
-            return $::env($name)
-        }
+    if {![info exists ::env(SIGNOFF_CM_FORCE)] || $::env(SIGNOFF_CM_FORCE) eq ""} {
+        return ""
     }
-    return ""
+    set cm $::env(SIGNOFF_CM_FORCE)
+    if {![model::finite $cm] || $cm <= 0 || $cm >= 1.0} {
+        error "cm_force = $cm is not a common mode in V"
+    }
+    return $cm
 }
 
 proc main {arguments} {
@@ -31,9 +23,9 @@ proc main {arguments} {
         error "usage: tclsh scripts/held_cm_bench.tcl DECK"
     }
     set deck [lindex $arguments 0]
-    set folder [require_env SIGNOFF_DIR]
-    set header [require_env SIGNOFF_HEADER]
-    set netlist [require_env SIGNOFF_NETLIST]
+    set folder [model::require_env SIGNOFF_DIR]
+    set header [model::require_env SIGNOFF_HEADER]
+    set netlist [model::require_env SIGNOFF_NETLIST]
 
     set held [model::simulate $folder held_cm benches/held_cm.sp $header $netlist]
     set held_cm [model::figure $held held_cm_v]

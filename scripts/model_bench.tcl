@@ -3,13 +3,6 @@
 source [file join [file dirname [file normalize [info script]]] sinefit.tcl]
 source [file join [file dirname [file normalize [info script]]] model_common.tcl]
 
-proc require_env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set; the model bench runs under signoff"
-    }
-    return $::env($name)
-}
-
 # k from Cs to the amplifier input, alpha from the amplifier output to the ADC input, and the
 # amplifier's gain in the circuit, each as the slope over the hold steps of one run
 proc hold_step_fits {path} {
@@ -33,9 +26,9 @@ proc hold_step_fits {path} {
 
 proc main {} {
     set root [pwd]
-    set folder [require_env SIGNOFF_DIR]
-    set header [require_env SIGNOFF_HEADER]
-    set netlist [require_env SIGNOFF_NETLIST]
+    set folder [model::require_env SIGNOFF_DIR]
+    set header [model::require_env SIGNOFF_HEADER]
+    set netlist [model::require_env SIGNOFF_NETLIST]
 
     # block figures
     set track [model::simulate $folder track benches/track.sp $header $netlist]

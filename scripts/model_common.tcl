@@ -11,6 +11,14 @@ namespace eval model {
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
+# A variable that signoff sets for a command bench
+proc model::require_env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set; this bench runs under signoff"
+    }
+    return $::env($name)
+}
+
 proc model::finite {value} {
     expr {[string is double -strict $value] && ![catch {expr {abs($value) < 1e300}} small] && $small}
 }

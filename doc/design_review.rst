@@ -419,9 +419,9 @@ which is not built yet, so no run covers them.
        shows that the SNDR differences are numerical, design notes), the
        offset bench runs 11 cycles in place of 16, the clkgen bench takes
        a 10 ps ceiling in place of 2 ps and the model reference 50 ps.
-       The fresh-clone CI runs of commits 8c6386e and 99a402b printed
-       116.6 and 148.2 CPU minutes in all (awasub.toml 103.9 and 134.1,
-       blocks.toml 11.5 and 12.4), against 206 for release 0.3 without
-       blocks.toml. The same work took a quarter more CPU time in the
-       second run.
+       Three fresh-clone CI runs of the same circuits (commits 8c6386e,
+       99a402b and c4e8a59) printed 116.6, 148.2 and 160.7 CPU minutes in
+       all (awasub.toml 103.9 to 141.8, blocks.toml 11.5 to 17.4),
+       against 206 for release 0.3 without blocks.toml. The same work
+       varies by about 40 % between runs on this machine.
      - .ci/run on a fresh clone

@@ -81,7 +81,7 @@ Outside CI, with the six leaves extracted: `make crossings` (every row met at th
 
 `signoff/pending` is empty, and CI prints "none" for it.
 
-The whole `.ci/run` on a fresh clone of commit 8c6386e, with an empty HOME and nothing else running, ended "8 passed, 0 failed" in 16.8 minutes on eight cores, all three configurations SIGNOFF PASS (2026-12-21). It printed 116.6 CPU minutes in all (user plus system): awasub.toml 103.9, blocks.toml 11.5, core.toml 0.6, and under 1 for the builds, the balance and chip DRC checks and the unit tests together. A second fresh-clone run, of commit 99a402b (the same circuits, README and CI script touched), ended "8 passed, 0 failed" in 21.0 minutes and printed 148.2 CPU minutes (awasub.toml 134.1, blocks.toml 12.4, core.toml 0.8) with nothing else running, so the CPU time of one run varies by about a quarter on this machine. By those CPU times a machine with two cores would need one to one and a quarter hours of the 120 minutes that CI gets. Its figures are the same as those in the tables, because no circuit or layout changed between commit 9475985 and 8c6386e (the layout scripts were refactored with the same geometry).
+The whole `.ci/run` on a fresh clone of commit 8c6386e, with an empty HOME and nothing else running, ended "8 passed, 0 failed" in 16.8 minutes on eight cores, all three configurations SIGNOFF PASS (2026-12-21). It printed 116.6 CPU minutes in all (user plus system): awasub.toml 103.9, blocks.toml 11.5, core.toml 0.6, and under 1 for the builds, the balance and chip DRC checks and the unit tests together. Two more fresh-clone runs, with the same circuits and nothing else running, ended "8 passed, 0 failed" too: commit 99a402b in 21.0 minutes and 148.2 CPU minutes (awasub.toml 134.1, blocks.toml 12.4), and commit c4e8a59 (script and comment mends of the review) in 23.8 minutes and 160.7 CPU minutes (awasub.toml 141.8, blocks.toml 17.4). The CPU time of the same work varies by about 40 % on this machine, so the budget of 180 CPU minutes keeps less margin than the first run suggests. By those CPU times a machine with two cores would need one to one and a half hours of the 120 minutes that CI gets. Its figures are the same as those in the tables, because no circuit or layout changed between commit 9475985 and 8c6386e (the layout scripts were refactored with the same geometry).
 
 ## Use
 

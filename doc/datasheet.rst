@@ -251,8 +251,9 @@ first trial (code 16, half unit on an) therefore average to one unit with
 the half unit cancelled, and the second trial (code 24 or 8) gives the
 held output for one unit. The untrimmed offset is at most 0.92 mV (ff_hot),
 under half a code step at the pins (about 1 mV there), so every search
-ends on code 15 or 16, and the calibrated offset, at most 1.20 mV, is the
-residue of the search's last step. The reset code's own held output,
+ends on code 15 or 16, and the calibrated offset (1.20 mV worst of 10
+samples a corner, 1.72 mV worst of 30 at ff_hot) is the residue of the
+search's last step. The reset code's own held output,
 which earlier releases printed as the uncalibrated offset, reads 0.91 to
 2.58 mV over the samples, mostly the trim of that code.
 

@@ -371,6 +371,13 @@ is named.
        after the supply ramp with 10 pF, 7.5 us with 100 pF and 77 us with
        1 nF at tt, 6.7 to 8.3 us with 100 pF over the corners.
      - make vcm-settle on commit 4ef8aaa
+   * - R13
+     - The datasheet gave the calibrated offset as at most 1.20 mV, the
+       worst of 10 samples a corner, while 30 samples at ff_hot reach
+       1.72 mV.
+     - C
+     - The datasheet gives both figures.
+     - make offset-spread on commit 044027a
 
 Review of the plan for the drawn blocks and the I/Q output
 ----------------------------------------------------------

@@ -19,7 +19,7 @@ In track (clk high) the switches M1/M2 connect the sampling capacitors to the pi
 
 ## Results
 
-Release 0.4 draws every block. `signoff run` ends SIGNOFF PASS on all three configurations: signoff/awasub.toml (the whole specification), signoff/core.toml (the sampler and the OOS amplifier) and signoff/blocks.toml (the trim DAC, the comparator, the clock generator and the bias), and `signoff/pending` is empty. The one row still missed is the stretch row model_hd3, which gates nothing (the datasheet, section Linearity, says by how much and what would close it). The [datasheet](doc/datasheet.rst) gives every row at every corner, the pins, the operating conditions and the calibration sequence.
+Release 0.4 draws every block. `signoff run` ends SIGNOFF PASS on all three configurations: signoff/awasub.toml (the whole specification), signoff/core.toml (the sampler and the OOS amplifier) and signoff/blocks.toml (the trim DAC, the comparator, the clock generator and the bias). `signoff/pending` holds only the assembled macro, which is not built yet (below). The one row still missed is the stretch row model_hd3, which gates nothing (the datasheet, section Linearity, says by how much and what would close it). The [datasheet](doc/datasheet.rst) gives every row at every corner, the pins, the operating conditions and the calibration sequence.
 
 All six leaves are drawn by Magic scripts in layout/, DRC and LVS clean, and every bench of awasub.toml simulates their six extractions. Only the wiring between the leaves is still an estimate (cells/awasub_wiring.sp and the levels awasub_core and awasub_analog), and the kit's buffers come from their own netlists. signoff's row lines in awasub.toml read "met on the schematic" for benches that hold those buffers, because no kit cell has a layout here. The real-number model (model/awasub_sampler.sv) takes its figures from block runs at each corner, k and alpha from DC hold steps of their own, and is compared with a transistor reference on conversion gain.
 
@@ -79,7 +79,7 @@ Four planted faults are caught, each a patch that signoff applies to a copy: bia
 
 Outside CI, with the six leaves extracted: `make crossings` (every row met at the four crossing corners but the bias bench's vcm and vref2 windows at fast_wcs, listed with their reason in doc/crossings.rst), `make offset-spread` (30 samples at ff_hot, worst 1.72 mV, mean plus three sigma 1.93 mV, doc/offset_spread.rst), `make latch-sweep`, `make vcm-settle` and `make tone-search` (datasheet, section Calibration at power-up).
 
-`signoff/pending` is empty, and CI prints "none" for it.
+`signoff/pending` holds two rows, both for the single-channel macro that is not built yet: the input reflection row of signoff/macro.limits.toml (the locked limits of the macro, whose configuration signoff/macro.toml and s11 bench on the macro's extraction do not exist yet) and the macro cell awasub_analog itself (its layout, the wiring between the six leaves and its LEF). CI prints the list.
 
 The whole `.ci/run` on a fresh clone of commit 8c6386e, with an empty HOME and nothing else running, ended "8 passed, 0 failed" in 16.8 minutes on eight cores, all three configurations SIGNOFF PASS (2026-12-21). It printed 116.6 CPU minutes in all (user plus system): awasub.toml 103.9, blocks.toml 11.5, core.toml 0.6, and under 1 for the builds, the balance and chip DRC checks and the unit tests together. Two more fresh-clone runs, with the same circuits and nothing else running, ended "8 passed, 0 failed" too: commit 99a402b in 21.0 minutes and 148.2 CPU minutes (awasub.toml 134.1, blocks.toml 12.4), and commit c4e8a59 (script and comment mends of the review) in 23.8 minutes and 160.7 CPU minutes (awasub.toml 141.8, blocks.toml 17.4). The CPU time of the same work varies by about 40 % on this machine, so the budget of 180 CPU minutes keeps less margin than the first run suggests. By those CPU times a machine with two cores would need one to one and a half hours of the 120 minutes that CI gets. Its figures are the same as those in the tables, because no circuit or layout changed between commit 9475985 and 8c6386e (the layout scripts were refactored with the same geometry).
 
